@@ -1,0 +1,47 @@
+# ALKIR build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/alkir.toml
+CORNER ?= tt
+SIM_DIR = build/signoff/alkir.sim.$(1)/spec/$(1)/$(2)
+
+.PHONY: all rtl array check test signoff pending converter plots tables clean
+
+all: rtl array converter plots
+
+include rtl/sequencer.mk
+
+rtl: build/rtl/alkir_sequencer.vvp
+
+# Rebuild the generated array netlist and fail if the committed copy differs
+array:
+	@mkdir -p build
+	$(PYTHON) tools/gen_cdac_array.py build/alkir_cdac_array.sp
+	cmp build/alkir_cdac_array.sp spice/alkir_cdac_array.sp
+
+converter: rtl
+	$(SIGNOFF) sim $(CONFIG) converter_dc --corner $(CORNER)
+
+plots:
+	$(PYTHON) tools/plot_codes.py $(call SIM_DIR,converter_dc,$(CORNER))/converter.dat build/converter_codes.png
+
+tables:
+	$(PYTHON) tools/gmid_sweep.py
+
+test: rtl array
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) sequencer-test
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Print the open items whatever the verdict, then keep the verdict's exit code
+signoff: rtl
+	@$(SIGNOFF) run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build

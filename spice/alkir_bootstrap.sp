@@ -1,0 +1,27 @@
+* ALKIR bootstrapped sampling gate
+
+.subckt alkir_bootstrap VIN GATE TRACK VDDA VSSA
+
+* track inverse
+XPI OFF TRACK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives XNB and XNG only
+XNI OFF TRACK VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* boot capacitor, charged to VDDA while off
+* Its size sets the boost against the gate-side parasitics (about 5 fF):
+* 1.48 V least at ss_cold and 1.65 V most at ff_hot, both with little margin.
+XCB TOP BOT sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+XNB BOT OFF VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds BOT ahead of the gate discharge
+XPT VDDA GATE TOP TOP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ recharge over 25 idle cycles
+
+* boosted path to the gate while tracking
+* XN4 and XN5 take TRACK, not the boosted gate, so BOT is released from VIN
+* the moment TRACK falls and XNB never pulls on VIN at the sampling instant.
+XP3 GATE PG TOP TOP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps GATE parasitics low
+XN4 VIN TRACK BOT VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds BOT at VIN against the turn-on kick
+XN5 PG TRACK BOT VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XP8 PG TRACK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* gate discharge, cascoded against the boosted level
+XNC GATE VDDA MID VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XNG MID OFF VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow enough that TOP falls with GATE
+.ends alkir_bootstrap

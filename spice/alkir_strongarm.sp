@@ -1,0 +1,139 @@
+* ALKIR StrongARM comparator with offset trim
+
+.subckt alkir_strongarm CMP_P CMP_N CLKC CMPRST CALH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DEC
++ VREFP VCM VREFN VDDA VSSA
+
+* clock inverter
+MCKP CLKB CLKC VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the tail and four reset gates, about 15 fF
+MCKN CLKB CLKC VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS width for a balanced edge
+
+* tail and input pair
+MTAIL TAIL CLKB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch in triode, 345 uA while integrating at tt (190 uA ss_cold, 530 uA ff_hot)
+MINP XP CMP_P TAIL VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 21 uA/um gives gm/ID 5.6 at tt, near the gm/ID 6 row of gmid.csv (pfet, l 0.15); width set by offset
+MINN XN CMP_N TAIL VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as MINP
+
+* integration capacitors
+* About 20 fF on each integration node stretches the integration to a few hundred ps,
+* which sets the input-referred noise.
+XCXP XP VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCXN XN VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* regenerative latch
+MLPP OUTP OUTN XP VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the input width, turns on once X passes one threshold
+MLPN OUTN OUTP XN VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as MLPP
+MLNP OUTP OUTN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS latch width, NMOS carries about twice the current per um
+MLNN OUTN OUTP VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as MLNP
+
+* reset to ground while the clock is low
+MRXP XP CLKB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, a 6 ns reset window
+MRXN XN CLKB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+MROP OUTP CLKB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+MRON OUTN CLKB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+
+* output inverters
+* They keep the SR latch state off OUTP and OUTN, because a state-dependent load there is a
+* decision-dependent offset.
+MOPP SETB OUTP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter, one NAND input of load
+MOPN SETB OUTP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+MONP RSTB OUTN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ mirror of MOPP
+MONN RSTB OUTN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+
+* SR latch, holds DEC while the outputs sit low in reset
+MSPA DEC SETB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 pull-up, drives the sequencer input
+MSPB DEC DECB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 pull-up
+MSNA DEC SETB DEC_1 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair at twice the minimum width
+MSNB DEC_1 DECB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair
+MRPA DECB RSTB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ mirror of MSPA
+MRPB DECB DEC VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ mirror of MSPB
+MRNA DECB RSTB DECB_1 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ mirror of MSNA
+MRNB DECB_1 DEC VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ mirror of MSNB
+
+* input reset to VCM
+MCRP CMP_P CMPRST VCM VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width keeps injection small, 3 kOhm (switch_ron.csv) settles 1.3 pF within the reset
+MCRN CMP_N CMPRST VCM VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as MCRP
+
+* trim enable and sign
+MENP ENA CMPRST VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter, fan-out of five NAND inputs
+MENN ENA CMPRST VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+MSGP SIGNB TRIM4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
+MSGN SIGNB TRIM4 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+
+* trim bits: one decoder and one switch set per bit and side
+XBH CALH ENA TRIM4 SIGNB TPH TNH VREFP VCM VREFN VDDA VSSA alkir_strongarm_trim_bit wsw=0.42
+XB0 TRIM0 ENA TRIM4 SIGNB TP0 TN0 VREFP VCM VREFN VDDA VSSA alkir_strongarm_trim_bit wsw=0.42
+XB1 TRIM1 ENA TRIM4 SIGNB TP1 TN1 VREFP VCM VREFN VDDA VSSA alkir_strongarm_trim_bit wsw=0.42
+XB2 TRIM2 ENA TRIM4 SIGNB TP2 TN2 VREFP VCM VREFN VDDA VSSA alkir_strongarm_trim_bit wsw=0.42
+XB3 TRIM3 ENA TRIM4 SIGNB TP3 TN3 VREFP VCM VREFN VDDA VSSA alkir_strongarm_trim_bit wsw=0.84
+
+* trim units on CMP_P
+* A unit of 1.6 um square gives k of 3.0 to 3.5 mV over the corners with 100 to 160 fF of top-plate wiring.
+XCPH CMP_P TPH sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 $ half unit for CALH, 0.49 of a unit at tt
+XCP0_0 CMP_P TP0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCP1_0 CMP_P TP1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCP1_1 CMP_P TP1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCP2_0 CMP_P TP2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCP2_1 CMP_P TP2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCP2_2 CMP_P TP2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCP2_3 CMP_P TP2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCP3_0 CMP_P TP3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCP3_1 CMP_P TP3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCP3_2 CMP_P TP3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCP3_3 CMP_P TP3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCP3_4 CMP_P TP3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCP3_5 CMP_P TP3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCP3_6 CMP_P TP3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCP3_7 CMP_P TP3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+
+* trim units on CMP_N
+XCNH CMP_N TNH sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08
+XCN0_0 CMP_N TN0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCN1_0 CMP_N TN1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCN1_1 CMP_N TN1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCN2_0 CMP_N TN2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCN2_1 CMP_N TN2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCN2_2 CMP_N TN2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCN2_3 CMP_N TN2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCN3_0 CMP_N TN3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCN3_1 CMP_N TN3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCN3_2 CMP_N TN3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCN3_3 CMP_N TN3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCN3_4 CMP_N TN3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCN3_5 CMP_N TN3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCN3_6 CMP_N TN3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCN3_7 CMP_N TN3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+
+.ends alkir_strongarm
+
+* One trim bit: bottom plates of the CMP_P units (BOTP) and CMP_N units (BOTN)
+* at VCM unless the bit is set and ENA is high. UP steps BOTP to VREFP and BOTN
+* to VREFN, DOWN the reverse.
+.subckt alkir_strongarm_trim_bit BIT ENA SIGN SIGNB BOTP BOTN VREFP VCM VREFN VDDA VSSA wsw=0.42
+
+* hold at VCM unless enabled
+MHPA HOLD BIT VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 pull-up
+MHPB HOLD ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 pull-up
+MHNA HOLD BIT HOLD_1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+MHNB HOLD_1 ENA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+
+* up when the sign is 0
+MUPA UP_1 HOLD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR2 series pull-up
+MUPB UP SIGN UP_1 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR2 series pull-up
+MUNA UP HOLD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+MUNB UP SIGN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+
+* down when the sign is 1
+MDPA DN_1 HOLD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR2 series pull-up
+MDPB DN SIGNB DN_1 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR2 series pull-up
+MDNA DN HOLD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+MDNB DN SIGNB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+
+* bottom-plate switches, one set per side
+* At 0.7 V and ss_cold an NMOS has 4.1 kOhm um (switch_ron.csv), so 0.42 um settles four units in 0.6 ns.
+MPM BOTP HOLD VCM VSSA sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}
+MPU BOTP UP VREFP VSSA sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}
+MPD BOTP DN VREFN VSSA sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}
+MNM BOTN HOLD VCM VSSA sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}
+MNU BOTN UP VREFN VSSA sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}
+MND BOTN DN VREFP VSSA sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}
+
+.ends alkir_strongarm_trim_bit
