@@ -24,3 +24,15 @@ sequencer-synth:
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/alkir_sequencer_synth.log \
 		-p "read_slang rtl/alkir_sequencer.sv; synth -top alkir_sequencer; check -assert; stat"
+
+# Reset test of the logic_reset row
+SEQUENCER_RESET_VVP := build/rtl/alkir_sequencer_reset_tb.vvp
+
+.PHONY: logic-reset
+
+$(SEQUENCER_RESET_VVP): rtl/tb/alkir_sequencer_reset_tb.sv rtl/alkir_sequencer.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -s alkir_sequencer_reset_tb -o $@ $^
+
+logic-reset: $(SEQUENCER_RESET_VVP)
+	vvp -n $(SEQUENCER_RESET_VVP)
