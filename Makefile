@@ -6,7 +6,7 @@ CONFIG := signoff/alkir.toml
 CORNER ?= tt
 SIM_DIR = build/signoff/alkir.sim.$(1)/spec/$(1)/$(2)
 
-.PHONY: all rtl array check test signoff pending converter plots tables clean
+.PHONY: all rtl array check test signoff pending converter plots tables blocks clean
 
 all: rtl array converter plots
 
@@ -28,6 +28,16 @@ plots:
 
 tables:
 	$(PYTHON) tools/gmid_sweep.py
+
+# Block decks that cover design-review cases, run one after another because
+# runs of one bench share a build folder
+blocks: rtl
+	for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim $(CONFIG) switch_share --corner $$corner || exit 1; \
+	    $(SIGNOFF) sim $(CONFIG) bootstrap_stress --corner $$corner || exit 1; \
+	    $(SIGNOFF) sim $(CONFIG) tap_balance --corner $$corner || exit 1; \
+	    $(SIGNOFF) sim $(CONFIG) sequencer_cosim --corner $$corner || exit 1; \
+	done
 
 test: rtl array
 	$(PYTHON) -m pytest -q tests
