@@ -38,6 +38,7 @@ blocks: rtl
 	    $(SIGNOFF) sim $(CONFIG) tap_balance --corner $$corner || exit 1; \
 	    $(SIGNOFF) sim $(CONFIG) sequencer_cosim --corner $$corner || exit 1; \
 	done
+	$(SIGNOFF) sim $(CONFIG) converter_dc_negative --corner ff_hot
 
 test: rtl array
 	$(PYTHON) -m pytest -q tests

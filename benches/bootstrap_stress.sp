@@ -35,7 +35,7 @@ vcmp cmp vcm 0
 
 .control
 set num_threads=1
-save v(vin) v(gate) v(track) v(vdda) v(net) v(period) v(xboot.off) v(xboot.top) v(xboot.bot) v(xboot.pg) v(xboot.mid)
+save v(vin) v(gate) v(track) v(vdda) v(vcm) v(net) v(period) v(xboot.off) v(xboot.top) v(xboot.bot) v(xboot.pg) v(xboot.mid)
 tran 5p 1002n 0 5p
 
 * window phases
@@ -56,6 +56,14 @@ let high = vecmax(boost * inside - 10 * (1 - inside))
 * tap error at the end of each window
 let error = abs(v(net) - v(vin))
 let settle = vecmax(error * ending)
+
+* held tap value against the tone at the window end
+* A bottom-plate path that still conducts when the tap releases pulls VIN
+* at the sampling instant, which shows as a spread that follows the input.
+let holding = running and (phase gt (0.5 * tclk + 2n) / frame) and (phase lt (0.5 * tclk + 4n) / frame)
+let release = 2n + floor(cycles) * frame + 0.5 * tclk
+let held = v(net) - v(vcm) - 0.3 * sin(2 * pi * 1e6 * release)
+let spread = vecmax(held * holding - 10 * (1 - holding)) - vecmin(held * holding + 10 * (1 - holding))
 
 * terminal voltages of every device
 let vg = v(gate)
@@ -104,6 +112,8 @@ if (windows ge 20) and (low lt 5) and (high gt -5)
   echo "stress_vgd_max_v = $&worst_gd"
   echo "stress_vds_max_v = $&worst_ds"
   echo "settle_error_lsb = $&settle_lsb"
+  let spread_lsb = spread / 9.375m
+  echo "sample_spread_lsb = $&spread_lsb"
 else
   echo "error: track windows not found (windows = $&windows)"
 end

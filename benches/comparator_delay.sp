@@ -76,10 +76,12 @@ tran 5p $&tstop
 let vdiff = v(cmp_p) - v(cmp_n)
 
 * overdrive before each edge, level after it
+* Each measure is cleared first, because a failed one would keep its old value.
 let ok = 1
 let od_min = 1
 let index = 1
 repeat 3
+  unlet t_clk od level
   meas tran t_clk when v(clkc)=$&vhalf rise=$&index
   let t_probe = t_clk - 50p
   meas tran od find vdiff at=$&t_probe

@@ -219,7 +219,7 @@ def combine(comparator, alpha, ktc):
 
 
 def run_ngspice(deck, log):
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=Path(deck).parent)
     Path(log).write_text(result.stdout + result.stderr)
     text = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"error|aborted|timestep too small", text, re.IGNORECASE):

@@ -223,6 +223,7 @@ class Bench:
 
 def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
+    os.chdir(directory)
     vdd = float(os.environ["SIGNOFF_VDD"])
     vcm = float(os.environ["SIGNOFF_VCM"])
     deck = directory / "trim_search.sp"

@@ -3,14 +3,17 @@
 .subckt alkir_bootstrap VIN GATE TRACK VDDA VSSA
 
 * track inverse
-XPI OFF TRACK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives XNB and XNG only
+* Keep OFF high until PG has dropped, so XNB still holds BOT and XNG still
+* holds GATE when XP3 opens. If BOT rises first, TOP climbs above VDDA
+* while GATE is at ground and XPT and XP3 see more than 1.95 V at ff_hot.
+XPI OFF TRACK VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide, so the trip point is high and OFF falls late on the TRACK edge
 XNI OFF TRACK VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * boot capacitor, charged to VDDA while off
 * Its size sets the boost against the gate-side parasitics (about 5 fF):
-* 1.48 V least at ss_cold and 1.65 V most at ff_hot, both with little margin.
+* 1.49 V least at ss_cold and 1.63 V most at ff_hot, both with little margin.
 XCB TOP BOT sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
-XNB BOT OFF VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds BOT ahead of the gate discharge
+XNB BOT OFF VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3x XN4 (switch_ron.csv), so BOT stays near ground while both conduct on the TRACK edge
 XPT VDDA GATE TOP TOP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ recharge over 25 idle cycles
 
 * boosted path to the gate while tracking

@@ -49,7 +49,7 @@ MRNA DECB RSTB DECB_1 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 MRNB DECB_1 DEC VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ mirror of MSNB
 
 * input reset to VCM
-MCRP CMP_P CMPRST VCM VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width keeps injection small, 3 kOhm (switch_ron.csv) settles 1.3 pF within the reset
+MCRP CMP_P CMPRST VCM VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width for low injection, 3 kOhm at ss_cold (switch_ron.csv) gives 4 ns into 1.3 pF
 MCRN CMP_N CMPRST VCM VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as MCRP
 
 * trim enable and sign
@@ -66,7 +66,7 @@ XB2 TRIM2 ENA TRIM4 SIGNB TP2 TN2 VREFP VCM VREFN VDDA VSSA alkir_strongarm_trim
 XB3 TRIM3 ENA TRIM4 SIGNB TP3 TN3 VREFP VCM VREFN VDDA VSSA alkir_strongarm_trim_bit wsw=0.84
 
 * trim units on CMP_P
-* A unit of 1.6 um square gives k of 3.0 to 3.5 mV over the corners with 100 to 160 fF of top-plate wiring.
+* A unit of 1.6 um square gives k of 3.1 to 3.4 mV over the corners with 130 fF of top-plate wiring.
 XCPH CMP_P TPH sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 $ half unit for CALH, 0.49 of a unit at tt
 XCP0_0 CMP_P TP0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 XCP1_0 CMP_P TP1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
@@ -104,9 +104,9 @@ XCN3_7 CMP_N TN3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 
 .ends alkir_strongarm
 
-* One trim bit: bottom plates of the CMP_P units (BOTP) and CMP_N units (BOTN)
-* at VCM unless the bit is set and ENA is high. UP steps BOTP to VREFP and BOTN
-* to VREFN, DOWN the reverse.
+* Trim bit
+* BOTP and BOTN hold at VCM unless BIT and ENA are high. Then sign 0 steps BOTP to VREFP
+* and BOTN to VREFN, sign 1 the reverse.
 .subckt alkir_strongarm_trim_bit BIT ENA SIGN SIGNB BOTP BOTN VREFP VCM VREFN VDDA VSSA wsw=0.42
 
 * hold at VCM unless enabled
@@ -128,7 +128,8 @@ MDNA DN HOLD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 MDNB DN SIGNB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
 
 * bottom-plate switches, one set per side
-* At 0.7 V and ss_cold an NMOS has 4.1 kOhm um (switch_ron.csv), so 0.42 um settles four units in 0.6 ns.
+* At 0.7 V and ss_cold an NMOS has 4.1 kOhm um (switch_ron.csv), so 0.42 um on four units
+* and 0.84 um on eight give a time constant of 0.3 ns.
 MPM BOTP HOLD VCM VSSA sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}
 MPU BOTP UP VREFP VSSA sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}
 MPD BOTP DN VREFN VSSA sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}
