@@ -6,7 +6,7 @@ CONFIG := signoff/alkir.toml
 CORNER ?= tt
 SIM_DIR = build/signoff/alkir.sim.$(1)/spec/$(1)/$(2)
 
-.PHONY: all rtl array check test signoff pending converter plots tables blocks clean
+.PHONY: all rtl array check test signoff pending converter plots tables blocks flow clean
 
 all: rtl array converter plots
 
@@ -28,6 +28,10 @@ plots:
 
 tables:
 	$(PYTHON) tools/gmid_sweep.py
+
+# Stock OpenROAD flow of the sequencer, figures for the flow rows
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # Block decks that cover design-review cases, run one after another because
 # runs of one bench share a build folder
