@@ -204,6 +204,7 @@ def analyse(table, vddd, vdd, fclk, references):
         "codes": codes,
         "ideal_codes": expected,
         "y_lsb": [value / LSB for value in y],
+        "first_sample": first,
     }
 
 
