@@ -118,7 +118,9 @@ with the part of the project that will bring it.
      - major
      - CI within 30 minutes, a whole-converter run within 12 minutes on one
        core at ss_cold, and planted faults only on short benches.
-     - Run: every whole-converter bench prints its CPU time. Run: CI_TIME
+     - Run: every whole-converter bench prints its CPU time, 395 s to 429 s
+       for one run (422 s at ss_cold). Run: ``.ci/run`` with ``make check``
+       took 16 minutes 47 seconds on 8 cores.
    * - R10
      - The attenuation budget (alpha at least 0.85) contradicted its own
        parasitic bound, which gives 0.82 at cap low.
@@ -126,8 +128,8 @@ with the part of the project that will bring it.
      - Alpha at least 0.78 with the trim arrays. The comparator bench applies
        3.6 mV and the noise bench refers the comparator with the corner's
        alpha.
-     - Run: ``converter_dc`` prints alpha, 0.810 at tt, 0.824 at ss_cold and
-       0.801 at ff_hot (0.798 at -0.45 V). Run: the noise bench computes
+     - Run: ``converter_dc`` prints alpha, 0.811 at tt, 0.822 at ss_cold and
+       0.789 at ff_hot. Run: the noise bench computes
        alpha from the netlist with a 130 fF wiring estimate and refers the
        comparator with it.
    * - R11

@@ -36,9 +36,80 @@ drivers. In the transistor benches the sequencer runs inside ngspice through
 d_cosim (Icarus) with one input vector and one output vector, and every other
 block is transistors and kit capacitors.
 
+## Pins
+
+| Pin | Direction | Use |
+|---|---|---|
+| VINP, VINN | analog input | differential input at a common mode of 0.4 V, full scale 1.2 Vpp differential |
+| VREFP, VCM, VREFN | analog input | references of 0.7 V, 0.4 V and 0.1 V |
+| CLK | input | sampling clock, 80 MHz, VDDA swing |
+| RST_N | input | active-low reset, asserted asynchronously. It closes every share and VCM switch, which sets H to VCM and the filter state to zero |
+| CAL | input | calibration request, not used by this version of the sequencer (tie low) |
+| TRIM[4:0] | input | comparator trim, sign (TRIM[4]) and magnitude. Codes 0 and 16 are zero, 15 and 31 the ends |
+| DOUT[6:0] | output | code, floor(Vd / 9.375 mV) + 64 clamped to 0 to 127, DOUT[6] first |
+| DVALID | output | low for the first four conversions after reset |
+| VDDA, VSSA | supply | 1.71 V to 1.89 V for the drivers, bootstraps, comparator and clock buffer |
+| VDDD, VSSD | supply | the sequencer |
+
+The sequencer starts counting at the third rising edge of CLK with RST_N high.
+Taps are sampled at the falling edges of CLK, 16 to a frame, and frame k is
+converted in the next frame. Its code is loaded into DOUT at the falling edge
+of the eighth cycle of that frame, so DOUT changes every 16 clock cycles
+(5 MS/s at 80 MHz), and the latency from the last tap of a frame to its code is
+8 cycles.
+
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: the blocks of `spice/` with
+junction areas and estimated wire loads, no layout. They are the figures of
+one run of `make check` (`.ci/run` on a clean clone, `signoff run
+signoff/alkir.toml`, report in `build/signoff/alkir/`), which ended in
+`SIGNOFF OPEN` because the model rows are not built yet. The noise figure is
+an estimate from `.noise` of the comparator in its integration state plus
+kT/C, because ngspice has no periodic noise analysis.
+
+| Row | Bench | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| dc_code_tt, dc_code: code error at +0.45 V, conversions 5 to 8 | converter_dc | at most 1 LSB | 0 | 0 | 0 |
+| tone_10mhz: distance from the ideal filter's codes | converter_tone | at most 2 LSB | 0 | 0 | 0 |
+| comparator_delay: decision with 3.6 mV of overdrive | comparator_delay | at most 2.5 ns at ss_cold | | 0.955 ns | |
+| offset_after_trim: worst of 20 mismatch draws | trim_search | at most 2 mV | 1.59 mV | 1.57 mV | 1.60 mV |
+| offset_before_trim: largest of 20 draws (reported) | trim_search | none | 21.2 mV | 21.6 mV | 21.0 mV |
+| trim_range: smaller span from code 16 | trim_range | at least 40 mV | 48.9 mV | 51.5 mV | 46.0 mV |
+| input_noise at 85 C (estimate) | noise | at most 1.2 mV rms | 0.540 mV | 0.434 mV | 0.747 mV |
+| analog_power at 80 MHz | converter_dc | at most 600 uW at tt | 78.6 uW | | |
+| conversion_120mhz (stretch) | converter_dc | at most 1 LSB at tt | 0 | | |
+| logic_reset: unknown outputs after reset | logic_reset (Icarus) | 0 | 0 | | |
+| flow_routing: violations after detailed routing | flow | 0 | 0 | | |
+| flow setup and hold slack, slow corner | flow | at least 0 | 0.712 ns, 0.602 ns | | |
+| flow setup and hold slack, fast corner | flow | at least 0 | 2.349 ns, 0.174 ns | | |
+| rejection_yield, model_agreement, logic_bench, model_sndr | model, agreement | | not built | | |
+
+The same runs print these figures beside the rows:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| top-plate attenuation alpha (converter_dc) | 0.811 | 0.822 | 0.789 |
+| reference power (converter_dc) | 0.74 uW | 0.86 uW | 0.64 uW |
+| analog power (converter_dc) | 78.6 uW | 69.8 uW | 105.8 uW |
+| trim step, smallest to largest (trim_range) | 3.25 to 3.28 mV | 3.42 to 3.45 mV | 3.07 to 3.08 mV |
+| offset at code 16 with no mismatch (trim_range) | 0.005 mV | 0.005 mV | 0.034 mV |
+| residual after trim at 0.3 V and 0.5 V common mode (trim_search) | 2.61, 1.99 mV | 1.98, 1.75 mV | 2.97, 2.16 mV |
+| CPU time of one converter_dc run | 427 s | 422 s | 409 s |
+| CPU time of one converter_tone run | 429 s | 395 s | 395 s |
+
+A whole-converter run (reset and 136 clock cycles) takes 7.0 minutes of one
+core at ss_cold, against a budget of 12 minutes. The whole `.ci/run` took
+16 minutes 47 seconds on 8 cores, against 30 minutes.
+
+![Codes of converter_dc at tt and the SAR search of conversion 5](doc/converter_codes_tt.png)
+
+`doc/converter_codes_tt.png` is drawn by `tools/plot_codes.py` from the
+`converter_dc` run at tt (`signoff sim signoff/alkir.toml converter_dc
+--corner tt`), the run that `make` repeats.
+
+What is not met or not built yet is listed in `signoff/pending`, and each
+design-review case with its covering run is in `doc/design_review.rst`.
 
 ## Use
 
