@@ -89,13 +89,13 @@ XTL16 L16 VIN GL16 H VREFP VCM VREFN SH5 SHB5 VSSA PRK23 VSSA VSSA alkir_tap_swi
 * With these sizes wdum = 3.1 um matches tap 16 within 0.1 fF at 0.4 V (AC run
 * at tt, 4.77 fF of switches on a plain tap before the dummy is widened).
 XSPL2 L16 SPL P2 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 28 fF piece, 0.25 ns at 0.7 V and ss_cold (switch_ron.csv)
-XSPL1 L16 SPL P1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 14 fF piece, minimum width
-XP2P P2 GP5 VREFP VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 28 fF at 15 kohm, 0.4 ns
-XP2M P2 PRKS1 VCM VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XP2P
-XP2N P2 GN5 VREFN VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XP2P
-XP1P P1 GP6 VREFP VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-XP1M P1 PRKS0 VCM VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-XP1N P1 GN6 VREFN VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+XSPL1 L16 SPL P1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 14 fF piece, minimum width (switch_ron.csv)
+XP2P P2 GP5 VREFP VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 28 fF at 15 kohm, 0.4 ns (switch_ron.csv)
+XP2M P2 PRKS1 VCM VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XP2P (switch_ron.csv)
+XP2N P2 GN5 VREFN VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XP2P (switch_ron.csv)
+XP1P P1 GP6 VREFP VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width (switch_ron.csv)
+XP1M P1 PRKS0 VCM VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width (switch_ron.csv)
+XP1N P1 GN6 VREFN VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width (switch_ron.csv)
 
 * estimated wires at 0.2 fF/um
 CWA1 A1 VSSA {cw_tap}

@@ -114,3 +114,21 @@ def test_deck_names_every_switch():
     assert ".temp -20" in deck
     for number in range(len(gmid_sweep.switch_list())):
         assert f"vr{number} r{number} sw" in deck
+
+
+def test_drive_point_reads_the_full_drive_row():
+    vgs = np.linspace(-0.3, 1.8, 421)
+    current = np.where(vgs > 0.5, 100e-6 * (vgs - 0.5) ** 2, 0.0)
+    cgg = np.full_like(vgs, 5e-15)
+    point = gmid_sweep.drive_point(vgs, current, cgg, 1.8)
+    assert point["current"] == pytest.approx(100e-6 * 1.3 ** 2)
+    assert point["cgg"] == pytest.approx(5e-15)
+
+
+def test_drive_point_fails_short_of_the_supply_or_without_current():
+    vgs = np.linspace(-0.3, 1.5, 361)
+    with pytest.raises(ValueError):
+        gmid_sweep.drive_point(vgs, np.ones_like(vgs), np.ones_like(vgs), 1.8)
+    vgs = np.linspace(-0.3, 1.8, 421)
+    with pytest.raises(ValueError):
+        gmid_sweep.drive_point(vgs, np.zeros_like(vgs), np.ones_like(vgs), 1.8)

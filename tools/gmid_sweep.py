@@ -175,6 +175,16 @@ def gm_id_points(vgs, current, gm, gds, cgg, targets=GM_ID_TARGETS):
     return points
 
 
+def drive_point(vgs, current, cgg, vdd):
+    """Saturation current and gate capacitance at a full gate drive, for logic sizing."""
+    vgs, current, cgg = (np.asarray(a, dtype=float) for a in (vgs, current, cgg))
+    if vgs.size == 0 or abs(vgs[-1] - vdd) > 1e-3:
+        raise ValueError(f"sweep does not end at the supply ({vgs[-1] if vgs.size else 'empty'})")
+    if current[-1] <= 0:
+        raise ValueError("sweep carries no drain current at full drive")
+    return {"current": float(current[-1]), "cgg": float(cgg[-1])}
+
+
 def on_resistance_width(step, current, width):
     """Return the resistance of a width-scaled switch in ohm um."""
     current = np.asarray(current, dtype=float)
@@ -208,8 +218,8 @@ def run_corner(corner, library, keep):
 
 
 def table_rows(corner, data):
-    """Turn one corner's sweeps into CSV rows of the three tables."""
-    gmid, ron, leak = [], [], []
+    """Turn one corner's sweeps into CSV rows of the four tables."""
+    gmid, ron, leak, drive = [], [], [], []
     for device in DEVICES:
         sweep = data[f"gmid_{device}"]
         for index, length in enumerate(LENGTHS):
@@ -219,6 +229,9 @@ def table_rows(corner, data):
                 gmid.append([corner, device, length, point["gm_id"], round(point["vgs"], 4),
                              f"{point['current'] / WIDTH * 1e6:.4g}",
                              f"{point['gm_gds']:.4g}", f"{point['ft'] / 1e9:.4g}"])
+            full = drive_point(sweep[:, 0], current, cgg, CORNERS[corner]["vdd"])
+            drive.append([corner, device, length, f"{full['current'] / WIDTH * 1e6:.4g}",
+                          f"{full['cgg'] / WIDTH * 1e15:.4g}"])
     sweep = data["ron"]
     for number, (device, width, index) in enumerate(switch_list()):
         current = sweep[:, 1 + 2 * number]
@@ -232,7 +245,7 @@ def table_rows(corner, data):
         for level, current in zip(sweep[:, 0], sweep[:, 1 + index]):
             leak.append([corner, "nfet", length, round(level, 3),
                          f"{current / WIDTH * 1e12:.4g}"])
-    return gmid, ron, leak
+    return gmid, ron, leak, drive
 
 
 def write_table(path, columns, rows):
@@ -262,12 +275,13 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         results = dict(pool.map(lambda c: run_corner(c, library, args.keep), CORNERS))
 
-    gmid, ron, leak = [], [], []
+    gmid, ron, leak, drive = [], [], [], []
     for corner in CORNERS:
         rows = table_rows(corner, results[corner])
         gmid += rows[0]
         ron += rows[1]
         leak += rows[2]
+        drive += rows[3]
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -277,6 +291,8 @@ def main(argv=None):
                                          "ron_w_ohm_um", "cgg_w_ff_per_um"], ron)
     write_table(out / "switch_leak.csv", ["corner", "device", "l_um", "vd_v",
                                           "ioff_w_pa_per_um"], leak)
+    write_table(out / "drive.csv", ["corner", "device", "l_um", "idsat_w_ua_per_um",
+                                    "cgg_w_ff_per_um"], drive)
     return 0
 
 

@@ -117,7 +117,7 @@ design-review case with its covering run is in `doc/design_review.rst`.
 |---|---|
 | `make` | builds the sequencer for d_cosim, checks the generated array netlist, simulates the converter at typical (`converter_dc`) and writes `build/converter_codes.png` |
 | `make check` | builds everything, runs the tests in `tests/` and the sequencer testbench, runs `signoff run signoff/alkir.toml` whole and prints `signoff/pending` |
-| `make tables` | reruns the gm/ID and switch sweeps into `tools/tables/` |
+| `make tables` | reruns the gm/ID, drive, switch and leakage sweeps into `tools/tables/` |
 
 `make check` is the test command that CI (`.ci/run`) calls.
 
