@@ -118,6 +118,8 @@ design-review case with its covering run is in `doc/design_review.rst`.
 | `make` | builds the sequencer for d_cosim, checks the generated array netlist, simulates the converter at typical (`converter_dc`) and writes `build/converter_codes.png` |
 | `make check` | builds everything, runs the tests in `tests/` and the sequencer testbench, runs `signoff run signoff/alkir.toml` whole and prints `signoff/pending` |
 | `make tables` | reruns the gm/ID, drive, switch and leakage sweeps into `tools/tables/` |
+| `make blocks` | runs the block decks of the design review (share, bootstrap stress, tap balance, sequencer in d_cosim) at every corner, and the -0.45 V converter run at ff_hot |
+| `make flow` | runs the stock OpenROAD flow of the sequencer and prints its violations and slacks |
 
 `make check` is the test command that CI (`.ci/run`) calls.
 
@@ -137,6 +139,7 @@ item of `signoff/pending`, the list of what is not met or not built yet.
 | `rtl/` | the sequencer, its d_cosim wrapper and its Icarus testbench |
 | `benches/` | ngspice decks, post scripts and command benches |
 | `tools/` | the gm/ID sweep and its tables, the array generator, the code plot |
+| `flow/` | the stock OpenROAD flow settings, constraints and run script of the sequencer |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the sequencer |
 | `doc/` | the design review and the design notes |
