@@ -118,9 +118,9 @@ with the part of the project that will bring it.
      - major
      - CI within 30 minutes, a whole-converter run within 12 minutes on one
        core at ss_cold, and planted faults only on short benches.
-     - Run: every whole-converter bench prints its CPU time, 395 s to 429 s
-       for one run (422 s at ss_cold). Run: ``.ci/run`` with ``make check``
-       took 16 minutes 47 seconds on 8 cores.
+     - Run: every whole-converter bench prints its CPU time, 407 s to 483 s
+       for one run (483 s at ss_cold). Run: ``.ci/run`` with ``make check``
+       took 17 minutes 17 seconds on 8 cores.
    * - R10
      - The attenuation budget (alpha at least 0.85) contradicted its own
        parasitic bound, which gives 0.82 at cap low.

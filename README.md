@@ -95,12 +95,13 @@ The same runs print these figures beside the rows:
 | trim step, smallest to largest (trim_range) | 3.25 to 3.28 mV | 3.42 to 3.45 mV | 3.07 to 3.08 mV |
 | offset at code 16 with no mismatch (trim_range) | 0.005 mV | 0.005 mV | 0.034 mV |
 | residual after trim at 0.3 V and 0.5 V common mode (trim_search) | 2.61, 1.99 mV | 1.98, 1.75 mV | 2.97, 2.16 mV |
-| CPU time of one converter_dc run | 427 s | 422 s | 409 s |
-| CPU time of one converter_tone run | 429 s | 395 s | 395 s |
+| CPU time of one converter_dc run | 473 s | 483 s | 467 s |
+| CPU time of one converter_tone run | 476 s | 465 s | 455 s |
 
-A whole-converter run (reset and 136 clock cycles) takes 7.0 minutes of one
-core at ss_cold, against a budget of 12 minutes. The whole `.ci/run` took
-16 minutes 47 seconds on 8 cores, against 30 minutes.
+A whole-converter run (reset and 136 clock cycles) took 8.1 minutes of one
+core at ss_cold, against a budget of 12 minutes, with the other runs of
+`signoff run` sharing the machine. The whole `.ci/run` took 17 minutes
+17 seconds on 8 cores, against 30 minutes.
 
 ![Codes of converter_dc at tt and the SAR search of conversion 5](doc/converter_codes_tt.png)
 
