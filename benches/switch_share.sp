@@ -16,7 +16,7 @@ xarray topa vcm vcm vcm vcm vcm H VCM
 + vcm vcm vcm vcm vcm vcm vcm vcm
 + vcm vcm vcm vcm vcm vcm vcm vcm
 + vcm vcm vcm vcm vcm vcm vcm vcm
-+ vcm vcm vcm vcm vcm vcm vcm vcm vcm
++ vcm vcm vcm vcm vcm vcm vcm vcm vcm VSSA
 + alkir_cdac_array
 xtop topa VCM VCM GTRK VSSA VSSA alkir_top_switches
 xtap1 TAP1 VCM VSSA H VREFP VCM VREFN GSH GSHB VSSA VSSA VSSA VSSA alkir_tap_switches units=4

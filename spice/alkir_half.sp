@@ -20,7 +20,7 @@ XARR TOP_A_A TOP_A_B TOP_B_A TOP_B_B TOP_L_C TOP_L_D H VCM
 + B1 B1 B2 B2 B3 B3 B4 B4
 + B5 B5 B6 B6 B7 B7 B8 B8
 + L9 L9 L10 L10 L11 L11 L12 L12
-+ L13 L13 L14 L14 L15 L15 L16 P2 P1
++ L13 L13 L14 L14 L15 L15 L16 P2 P1 VSSA
 + alkir_cdac_array
 
 * top plates

@@ -15,7 +15,7 @@ def ports():
     names = [f"TOP_{name}" for name, _ in SUBBANKS] + ["H", "HREF"]
     for name, pieces in SUBBANKS:
         names += [f"BOT_{name}{index}" for index in range(1, len(pieces) + 1)]
-    return names
+    return names + ["VSSA"]
 
 
 def netlist():
