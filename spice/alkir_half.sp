@@ -129,5 +129,13 @@ CWTOP3 TOP_B_B VSSA {cw_top}
 CWTOP4 TOP_L_C VSSA {cw_top}
 CWTOP5 TOP_L_D VSSA {cw_top}
 CWH H VSSA {cw_h}
+
+* H balance
+* The share ratio is C_H over C_H plus a subbank, parasitics included, so H
+* carries twice the parasitics of one subbank's four tap nets, made of the
+* same kinds: route capacitance at the same estimate and off NMOS junctions.
+* Its own route, share switches and dummies give all but the parts below.
+CHBAL H VSSA {8*cw_tap - cw_h} $ route: eight tap routes less H's own, at 0.2 fF/um
+XHBAL H VSSA H VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ junction dummy as XDUM, 2.0 fF at tt (share_ratio AC run)
 CWIN VIN VSSA {cw_in}
 .ends alkir_half
