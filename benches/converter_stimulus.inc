@@ -22,17 +22,25 @@ RCLK clk_source clk 50
 
 * reset released in the low half of the fourth cycle
 VRST rst_n 0 pwl(0 0 {3.75/fclk} 0 {3.75/fclk + 100p} {vddd})
-VCAL cal 0 0
 
-* trim at mid-code 16
-VTRIM4 trim4 0 {vdd}
-VTRIM3 trim3 0 0
-VTRIM2 trim2 0 0
-VTRIM1 trim1 0 0
-VTRIM0 trim0 0 0
+* calibration off and trim at mid-code 16
+* These reach the sequencer's inputs through 10 kOhm, so a deck can override
+* them with sources of its own on cal and trim4 to trim0.
+VCAL cal_default 0 0
+RCAL cal_default cal 10k
+VTRIM4 trim4_default 0 {vddd}
+RTRIM4 trim4_default trim4 10k
+VTRIM3 trim3_default 0 0
+RTRIM3 trim3_default trim3 10k
+VTRIM2 trim2_default 0 0
+RTRIM2 trim2_default trim2 10k
+VTRIM1 trim1_default 0 0
+RTRIM1 trim1_default trim1 10k
+VTRIM0 trim0_default 0 0
+RTRIM0 trim0_default trim0 10k
 
-* converter core
-XCORE vinp vinn vrefp vcm vrefn clk trim4 trim3 trim2 trim1 trim0
+* converter core, trimmed from the sequencer's trim register
+XCORE vinp vinn vrefp vcm vrefn clk trimreg4 trimreg3 trimreg2 trimreg1 trimreg0
 + clkb dec cmp_en
 + samp0 samp1 samp2 samp3 samp4 samp5 samp6 samp7 samp8 samp9 samp10 samp11
 + samp12 samp13 samp14 samp15 samp16 samp17 samp18 samp19 samp20 samp21 samp22 samp23
@@ -46,7 +54,7 @@ XCORE vinp vinn vrefp vcm vrefn clk trim4 trim3 trim2 trim1 trim0
 + alkir_core
 
 * sequencer, most significant bit first in each field
-XSEQ clkb rst_n cal dec
+XSEQ clkb rst_n cal dec trim4 trim3 trim2 trim1 trim0
 + samp23 samp22 samp21 samp20 samp19 samp18 samp17 samp16 samp15 samp14 samp13 samp12
 + samp11 samp10 samp9 samp8 samp7 samp6 samp5 samp4 samp3 samp2 samp1 samp0
 + park23 park22 park21 park20 park19 park18 park17 park16 park15 park14 park13 park12
@@ -55,5 +63,6 @@ XSEQ clkb rst_n cal dec
 + dn3 dn2 dn1 dn0 share5 share4 share3 share2 share1 share0 track5 track4
 + track3 track2 track1 track0 conn5 conn4 conn3 conn2 conn1 conn0 split cmprst
 + cmp_en calh dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid
++ trimreg4 trimreg3 trimreg2 trimreg1 trimreg0
 + vddd 0
 + alkir_sequencer_cosim

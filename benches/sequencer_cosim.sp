@@ -11,14 +11,24 @@ CCLK clkb 0 20f
 VRST rst_n 0 pwl(0 0 {3.75/fclk} 0 {3.75/fclk + 100p} {vddd})
 VCAL cal 0 0
 
-XSEQ clkb rst_n cal dec samp23 samp22 samp21 samp20 samp19 samp18 samp17 samp16 samp15
+* trim code 16, then 17 from early in cycle 24, which the register takes at the
+* rising edge that starts cycle 32
+VTRIM4 trim4 0 {vddd}
+VTRIM3 trim3 0 0
+VTRIM2 trim2 0 0
+VTRIM1 trim1 0 0
+VTRIM0 trim0 0 pwl(0 0 {30.3/fclk} 0 {30.3/fclk + 100p} {vddd})
+
+XSEQ clkb rst_n cal dec trim4 trim3 trim2 trim1 trim0 samp23 samp22 samp21 samp20 samp19
++ samp18 samp17 samp16 samp15
 + samp14 samp13 samp12 samp11 samp10 samp9 samp8 samp7 samp6 samp5 samp4 samp3 samp2
 + samp1 samp0 park23 park22 park21 park20 park19 park18 park17 park16 park15 park14
 + park13 park12 park11 park10 park9 park8 park7 park6 park5 park4 park3 park2 park1
 + park0 parks1 parks0 up6 up5 up4 up3 up2 up1 up0 dn6 dn5 dn4 dn3 dn2 dn1 dn0 share5
 + share4 share3 share2 share1 share0 track5 track4 track3 track2 track1 track0 conn5
 + conn4 conn3 conn2 conn1 conn0 split cmprst cmp_en calh dout6 dout5 dout4 dout3 dout2
-+ dout1 dout0 dvalid vddd 0 alkir_sequencer_cosim
++ dout1 dout0 dvalid trimreg4 trimreg3 trimreg2 trimreg1 trimreg0 vddd 0
++ alkir_sequencer_cosim
 
 * held input in LSB, one value per conversion, changed between conversions
 VHELD held 0 pwl(0 47.97
@@ -42,7 +52,8 @@ BCODE code 0 V = 64 * (v(dout6) > {vddd / 2}) + 32 * (v(dout5) > {vddd / 2})
 + + 16 * (v(dout4) > {vddd / 2}) + 8 * (v(dout3) > {vddd / 2}) + 4 * (v(dout2) > {vddd / 2})
 + + 2 * (v(dout1) > {vddd / 2}) + (v(dout0) > {vddd / 2})
 
-.save v(clkb) v(samp0) v(share0) v(track0) v(conn0) v(cmp_en) v(dvalid) v(code)
+.save v(clkb) v(samp0) v(share0) v(track0) v(conn0) v(cmp_en) v(dvalid) v(code) v(trimreg0)
++ v(trimreg4)
 .tran 20p {140/fclk} 0 1n
 
 * edges of MSBa tap 1 and subbank MSBa A after their clock edges
@@ -68,6 +79,12 @@ BCODE code 0 V = 64 * (v(dout6) > {vddd / 2}) + 32 * (v(dout5) > {vddd / 2})
 .meas tran dvalid_rise_s TRIG v(clkb) VAL={vddd / 2} FALL=93
 + TARG v(dvalid) VAL={vddd / 2} TD={7/fclk} RISE=1
 
+* trim register: code 16 from cycle 0, bit 0 held low until the boundary of cycle 32
+.meas tran trimreg4_min_v MIN v(trimreg4) FROM={6.5/fclk} TO={140/fclk}
+.meas tran trimreg0_early_max_v MAX v(trimreg0) FROM=0 TO={37.9/fclk}
+.meas tran trim_load_s TRIG v(clkb) VAL={vddd / 2} RISE=38
++ TARG v(trimreg0) VAL={vddd / 2} RISE=1
+
 * delays in ns
 .meas tran samp_msba1_rise_ns PARAM='samp_msba1_rise_s * 1e9'
 .meas tran samp_msba1_fall_ns PARAM='samp_msba1_fall_s * 1e9'
@@ -78,6 +95,7 @@ BCODE code 0 V = 64 * (v(dout6) > {vddd / 2}) + 32 * (v(dout5) > {vddd / 2})
 .meas tran cmp_en_rise_ns PARAM='cmp_en_rise_s * 1e9'
 .meas tran track_msba_a_rise_ns PARAM='track_msba_a_rise_s * 1e9'
 .meas tran dvalid_rise_ns PARAM='dvalid_rise_s * 1e9'
+.meas tran trim_load_ns PARAM='trim_load_s * 1e9'
 
 * codes of conversions 1 to 7, read three cycles after each load
 .meas tran code_1 FIND v(code) AT={32/fclk}

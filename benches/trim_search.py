@@ -25,7 +25,7 @@ RREFN vrefn_src vrefn 20
 
 .param tper={{1/fclk}}
 .param edge=100p
-VCLK clk_src 0 pwl(0 0 {{0.5*tper}} 0 {{0.5*tper+edge}} {{vdd}})
+VCLK clk_src 0 pulse(0 {{vdd}} {{0.5*tper}} {{edge}} {{edge}} {{0.5*tper-edge}} {{tper}})
 RCLK clk_src clkc 50
 VRST rst_src 0 pwl(0 {{vdd}} {{0.1*tper}} {{vdd}} {{0.1*tper+edge}} 0)
 RRST rst_src cmprst 50
@@ -35,10 +35,10 @@ VT3 trim3 0 0
 VT2 trim2 0 0
 VT1 trim1 0 0
 VT0 trim0 0 0
-VCALH calh 0 0
+VCALH calh 0 pulse(0 0 {{4*tper}} {{edge}} {{edge}} {{16*tper}} {{32*tper}})
 
-VBP botp_src 0 pulse({{vcm}} {{vcm}} {{0.2*tper}} {{edge}} {{edge}} {{tper}} {{2*tper}})
-VBN botn_src 0 pulse({{vcm}} {{vcm}} {{0.2*tper}} {{edge}} {{edge}} {{tper}} {{2*tper}})
+VBP botp_src 0 pulse({{vcm}} {{vcm}} {{0.2*tper}} {{edge}} {{edge}} {{16*tper}} {{32*tper}})
+VBN botn_src 0 pulse({{vcm}} {{vcm}} {{0.2*tper}} {{edge}} {{edge}} {{16*tper}} {{32*tper}})
 RBP botp_src botp 50
 RBN botn_src botn 50
 
@@ -55,6 +55,12 @@ CDEC dec 0 5f
 
 .end
 """
+
+# Decisions of a calibration frame: 1 to 4 with CALH low, then 5 to 7 with CALH high
+FRAME_DECISIONS = 7
+SIGN_VOTES = 4
+MAGNITUDE_LEAD = 3
+MAGNITUDE_FRAMES = 8
 
 ERROR_PATTERN = re.compile(r"error|aborted|timestep too small|singular|no convergence", re.IGNORECASE)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -91,21 +97,61 @@ def code_of(sign, magnitude):
     return 16 * sign + magnitude
 
 
-def search_code(decide):
-    """Sign from one decision at code 16, then a binary search of the magnitude with CALH high.
+def majority(decisions, tie):
+    """Value with more votes among decisions, or tie when both have as many."""
+    decisions = list(decisions)
+    if not decisions or any(decision not in (0, 1) for decision in decisions):
+        raise SimulationError(f"decisions {decisions!r} are not all 0 or 1")
+    ones = sum(decisions)
+    zeros = len(decisions) - ones
+    if ones == zeros:
+        return tie
+    return int(ones > zeros)
 
-    decide(code, calh) returns DEC with the inputs shorted. With CALH high the trim
-    sits half a step further, so the first magnitude at which DEC flips is the code
-    nearest to the true zero.
+
+def check_frame(decisions):
+    decisions = list(decisions)
+    if len(decisions) != FRAME_DECISIONS or any(decision not in (0, 1) for decision in decisions):
+        raise SimulationError(f"calibration frame {decisions!r} is not "
+                              f"{FRAME_DECISIONS} decisions of 0 or 1")
+    return decisions
+
+
+def sign_from(decisions):
+    """Sign from decisions 1 to 4 at code 16; DEC 1 asks for sign 0, and a tie takes sign 0."""
+    return 1 - majority(check_frame(decisions)[:SIGN_VOTES], 1)
+
+
+def calh_vote(frame, code, lead=MAGNITUDE_LEAD, frames=MAGNITUDE_FRAMES):
+    """CALH-high decision at a code, from decisions 5 to 7 of repeated frames.
+
+    The frame is repeated until one value has lead votes more than the other.
     """
-    first = decide(16, 0)
-    if first not in (0, 1):
-        raise SimulationError(f"decision {first!r} is not 0 or 1")
-    sign = 0 if first == 1 else 1
+    ones = zeros = 0
+    for _ in range(frames):
+        votes = check_frame(frame(code))[SIGN_VOTES:]
+        ones += sum(votes)
+        zeros += len(votes) - sum(votes)
+        if abs(ones - zeros) >= lead:
+            return int(ones > zeros)
+    raise SimulationError(f"no decision at code {code} after {frames} frames ({ones} to {zeros})")
+
+
+def search_code(frame):
+    """Trim code from calibration frames alone.
+
+    frame(code) returns the seven decisions of one calibration frame with the inputs
+    shorted, decisions 1 to 4 with CALH low and 5 to 7 with CALH high. The sign comes
+    from decisions 1 to 4 at code 16. With CALH high the trim sits half a step further,
+    so the first magnitude at which decisions 5 to 7 flip is the code nearest to the
+    true zero.
+    """
+    sign = sign_from(frame(16))
+    untrimmed = 1 - sign
     magnitude = 0
     for weight in (8, 4, 2, 1):
         trial = magnitude + weight - 1
-        if decide(code_of(sign, trial), 1) == first:
+        if calh_vote(frame, code_of(sign, trial)) == untrimmed:
             magnitude += weight
     return code_of(sign, magnitude)
 
@@ -171,21 +217,26 @@ class Bench:
         self.vcm = vcm
         self.alpha = None
         period = 1 / float(os.environ["SIGNOFF_FCLK"])
+        self.period = period
         self.clock = 0.5 * period + 50e-12
-        self.pulse_timing = f"{0.2 * period:.6g} 100p 100p {period:.6g} {2 * period:.6g}"
+        self.pulse_timing = f"{0.2 * period:.6g} 100p 100p {16 * period:.6g} {32 * period:.6g}"
+        self.calh_timing = f"{4 * period:.6g} 100p 100p {16 * period:.6g} {32 * period:.6g}"
 
     def apply(self, code, calh, differential, common):
+        """calh is 0 or 1 for the whole run, or None for a step after decision 4."""
         sign, magnitude = divmod(code, 16)
         levels = [sign] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]
         for name, level in zip(("vt4", "vt3", "vt2", "vt1", "vt0"), levels):
             self.spice.command(f"alter {name} dc = {level * self.vdd}")
-        self.spice.command(f"alter vcalh dc = {calh * self.vdd}")
+        first, then = (0, self.vdd) if calh is None else (calh * self.vdd, calh * self.vdd)
+        self.spice.command(f"alter @vcalh[pulse] = [ {first} {then} {self.calh_timing} ]")
         for name, side in (("vbp", 1), ("vbn", -1)):
             step = self.vcm + common + side * differential / 2
             self.spice.command(f"alter @{name}[pulse] = [ {self.vcm} {step:.9f} {self.pulse_timing} ]")
 
-    def run(self, probes):
-        self.spice.command(f"tran 50p {self.clock + 3.1e-9:.6g}")
+    def run(self, probes, decisions=1):
+        stop = self.clock + (decisions - 1) * self.period + 3.1e-9
+        self.spice.command(f"tran 50p {stop:.6g}")
         values = {}
         for name, expression, time in probes:
             lines = self.spice.command(f"meas tran {name} find {expression} at={time:.6g}")
@@ -212,8 +263,20 @@ class Bench:
         common = 0.0 if common_mode is None else (common_mode - self.vcm) / self.alpha
         self.apply(code, calh, input_mv * 1e-3 / self.alpha, common)
         level = self.run([("level", "v(dec)", self.clock + 3e-9)])["level"]
+        return self.logic(level, f"code {code}, {input_mv:.4f} mV")
+
+    def frame(self, code):
+        """Seven decisions of a calibration frame at a code, inputs shorted."""
+        self.apply(code, None, 0.0, 0.0)
+        probes = [(f"decision{step}", "v(dec)", self.clock + (step - 1) * self.period + 3e-9)
+                  for step in range(1, FRAME_DECISIONS + 1)]
+        values = self.run(probes, FRAME_DECISIONS)
+        return [self.logic(values[f"decision{step}"], f"code {code}, decision {step}")
+                for step in range(1, FRAME_DECISIONS + 1)]
+
+    def logic(self, level, where):
         if 0.2 * self.vdd < level < 0.8 * self.vdd:
-            raise SimulationError(f"DEC undecided at {level:.3f} V (code {code}, {input_mv:.4f} mV)")
+            raise SimulationError(f"DEC undecided at {level:.3f} V ({where})")
         return int(level > 0.5 * self.vdd)
 
     def threshold_mv(self, code, window_mv, iterations, common_mode=None):
@@ -241,8 +304,17 @@ def main():
     untrimmed = bench.threshold_mv(16, 60.0, 13)
     print(f"untrimmed_mv = {abs(untrimmed):.4f}")
 
-    # sign and magnitude from decisions alone
-    code = search_code(lambda trial, calh: bench.decide(trial, calh))
+    # sign and magnitude from calibration frames alone
+    frames = []
+
+    def frame(trial):
+        decisions = bench.frame(trial)
+        frames.append(trial)
+        print(f"frame at code {trial}: decisions {''.join(map(str, decisions))}")
+        return decisions
+
+    code = search_code(frame)
+    print(f"{len(frames)} calibration frames")
     print(f"code = {code}")
 
     # residual at the final code, then at the other common modes

@@ -12,7 +12,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Model the drivers and loads at the ports
-set data_inputs [get_ports {rst_n cal dec}]
+set data_inputs [get_ports {rst_n cal dec trim}]
 set control_outputs [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
@@ -26,8 +26,8 @@ set_input_delay -clock clk -max 3.5 [get_ports dec]
 set_input_delay -clock clk -min 0.2 [get_ports dec]
 
 # Budget the inputs from the chip's own logic
-set_input_delay -clock clk -max 2.5 [get_ports {rst_n cal}]
-set_input_delay -clock clk -min 0.2 [get_ports {rst_n cal}]
+set_input_delay -clock clk -max 2.5 [get_ports {rst_n cal trim}]
+set_input_delay -clock clk -min 0.2 [get_ports {rst_n cal trim}]
 
 # Drop the removal check on rst_n
 # The release of rst_n is asynchronous to CLK and goes through a two-flop

@@ -11,6 +11,7 @@ module alkir_sequencer_cosim (
     input  logic        rst_n,
     input  logic        cal,
     input  logic        dec,
+    input  logic [4:0]  trim,
     output logic [23:0] samp,
     output logic [23:0] park,
     output logic [1:0]  park_s,
@@ -24,7 +25,8 @@ module alkir_sequencer_cosim (
     output logic        cmp_en,
     output logic        calh,
     output logic [6:0]  dout,
-    output logic        dvalid
+    output logic        dvalid,
+    output logic [4:0]  trim_reg
 );
 
     alkir_sequencer sequencer (.*);

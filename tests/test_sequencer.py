@@ -5,6 +5,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 SEQUENCER = ROOT / "rtl" / "alkir_sequencer.sv"
 TESTBENCH = ROOT / "rtl" / "tb" / "alkir_sequencer_tb.sv"
@@ -41,7 +43,7 @@ def test_testbench_passes():
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr
     passed, failed = summary(result.stdout)
     assert failed == 0
-    assert passed > 5000
+    assert passed > 15000
     assert "R6 conversion 1: code 111, 0 groups out of order" in result.stdout
     assert "conversion 5: held 4797/100 LSB, code 111, dvalid 1" in result.stdout
 
@@ -70,6 +72,91 @@ def test_testbench_catches_early_dvalid(tmp_path):
     result = run_testbench(mutant, tmp_path)
     assert result.returncode != 0
     assert summary(result.stdout)[1] > 0
+
+
+CALIBRATION = re.compile(r"^calibration of frame (\d+): decisions ([01]{7}), dout ([01]{7}), "
+                         r"dvalid ([01]), calh at decisions 7 to 1 ([01]{7}), (\d+) group moves$",
+                         re.MULTILINE)
+
+
+def sequencer_test_output():
+    result = run(["make", "-f", "rtl/sequencer.mk", "sequencer-test"])
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr
+    return result.stdout
+
+
+def run_mutant(tmp_path, old, new, note):
+    source = SEQUENCER.read_text()
+    wrong = source.replace(old, new)
+    assert wrong != source, "the mutation no longer applies"
+    mutant = tmp_path / "alkir_sequencer.sv"
+    mutant.write_text(f"// Deliberate test bug: {note}\n" + wrong)
+    result = run_testbench(mutant, tmp_path)
+    print(result.stdout[-1500:])
+    assert result.returncode != 0
+    assert summary(result.stdout)[1] > 0
+    return result.stdout
+
+
+def test_calibration_frames_report():
+    frames = CALIBRATION.findall(sequencer_test_output())
+    print(frames)
+    assert [int(frame[0]) for frame in frames] == [0, 1, 2, 8, 11, 12]
+    for frame, decisions, dout, dvalid, calh, moves in frames:
+        assert dout == decisions
+        assert dvalid == "0"
+        assert calh == "1110000"
+        assert moves == "0"
+
+
+def test_cal_raised_in_mid_frame_waits_for_the_boundary(tmp_path):
+    output = sequencer_test_output()
+    assert "frame 7: CAL plan 0, 16 samples" in output
+    assert "frame 8: CAL plan 1, 0 samples" in output
+    assert "frame 9: CAL plan 0, 16 samples" in output
+    run_mutant(tmp_path, "(active && cycle == 5'd30)", "active",
+               "CAL is taken at every rising edge")
+
+
+def test_dvalid_sequence_around_calibration(tmp_path):
+    output = sequencer_test_output()
+    assert "dvalid by conversion: 0 0 0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 1 1" in output
+    run_mutant(tmp_path, "            if (calibrating)\n                converted <= '0;\n            else\n",
+               "", "a calibration frame does not restart the DVALID count")
+
+
+def test_dout_carries_the_decisions(tmp_path):
+    run_mutant(tmp_path, "dout      <= {sar[6:1], dec};", "dout      <= {dec, sar[6:1]};",
+               "decision 7 is loaded into DOUT[6]")
+
+
+def test_no_group_moves_in_calibration(tmp_path):
+    run_mutant(tmp_path, "            if (calibrating) begin\n                if (step == 3'd4)\n"
+               "                    calh <= 1'b1;\n            end else if (step == 3'd1) begin",
+               "            if (calibrating && step == 3'd4)\n                calh <= 1'b1;\n"
+               "            if (step == 3'd1) begin", "groups move in calibration frames")
+
+
+def test_calibration_frame_does_not_share(tmp_path):
+    run_mutant(tmp_path, "share_next[0] = live_a && in_range(h, 7, 8);",
+               "share_next[0] = in_range(h, 7, 8);", "subbank MSBa A shares in calibration frames")
+
+
+@pytest.mark.parametrize("step", ["3", "5"])
+def test_calh_steps_after_decision_4(tmp_path, step):
+    run_mutant(tmp_path, "if (step == 3'd4)\n                    calh <= 1'b1;",
+               f"if (step == 3'd{step})\n                    calh <= 1'b1;",
+               f"CALH steps after decision {step}")
+
+
+def test_trim_reaches_the_comparator_at_frame_boundaries(tmp_path):
+    output = sequencer_test_output()
+    found = re.findall(r"^(\d+) TRIM changes, (\d+) checks with trim_reg behind TRIM$", output,
+                       re.MULTILINE)
+    assert len(found) == 1
+    assert int(found[0][0]) > 10 and int(found[0][1]) > 0
+    run_mutant(tmp_path, "else if (!active || cycle[3:0] == 4'd15)\n            trim_reg <= trim;",
+               "else\n            trim_reg <= trim;", "TRIM is loaded at every rising edge")
 
 
 def test_testbench_fails_without_design(tmp_path):

@@ -21,6 +21,7 @@ class Comparator:
         self.step = step_mv
         self.half = half
         self.decisions = 0
+        self.frames = []
 
     def trim_mv(self, code, calh):
         sign, magnitude = divmod(code, 16)
@@ -30,12 +31,29 @@ class Comparator:
         self.decisions += 1
         return int(input_mv + self.trim_mv(code, calh) < self.threshold)
 
+    def frame(self, code):
+        """Decisions 1 to 4 with CALH low, 5 to 7 with CALH high."""
+        self.frames.append(code)
+        return [self.decide(code, 0)] * 4 + [self.decide(code, 1)] * 3
+
     def residual_mv(self, code):
         return abs(self.threshold - self.trim_mv(code, 0))
 
 
 def run_search(comparator):
-    return trim_search.search_code(comparator.decide)
+    return trim_search.search_code(comparator.frame)
+
+
+class Scripted:
+    """Frames from a list, one after another."""
+
+    def __init__(self, frames):
+        self.frames = list(frames)
+        self.codes = []
+
+    def __call__(self, code):
+        self.codes.append(code)
+        return self.frames.pop(0)
 
 
 def test_two_chips_that_read_alike_get_their_nearest_codes():
@@ -53,10 +71,10 @@ def test_negative_offset_takes_sign_one():
     assert run_search(comparator) == 16 + 4
 
 
-def test_search_uses_five_decisions():
+def test_search_uses_five_frames():
     comparator = Comparator(7.0, 3.3)
     run_search(comparator)
-    assert comparator.decisions == 5
+    assert comparator.frames == [16, 7, 3, 1, 2]
 
 
 @pytest.mark.parametrize("threshold", [-51.0, -33.1, -9.9, -1.2, -0.2, 0.3, 1.7, 8.25, 20.0, 47.9])
@@ -87,9 +105,70 @@ def test_short_half_unit_still_lands_within_its_bound():
     assert comparator.residual_mv(code) <= 0.55 * 3.3
 
 
-def test_bad_decision_value_fails():
+@pytest.mark.parametrize("frame", [[0.5] * 7, [1, 1, 0, 0, 1, 1], [1, 1, 0, 0, 1, 1, 1, 0],
+                                   [1, 2, 0, 0, 1, 1, 1], [1, None, 0, 0, 1, 1, 1], "1100111", []])
+def test_garbled_frame_fails(frame):
     with pytest.raises(trim_search.SimulationError):
-        trim_search.search_code(lambda code, calh: 0.5)
+        trim_search.search_code(lambda code: frame)
+
+
+@pytest.mark.parametrize("votes, sign", [
+    ([1, 1, 1, 1], 0), ([0, 0, 0, 0], 1),
+    ([1, 1, 1, 0], 0), ([0, 1, 1, 1], 0),
+    ([0, 0, 0, 1], 1), ([1, 0, 0, 0], 1),
+    ([1, 1, 0, 0], 0), ([0, 0, 1, 1], 0), ([1, 0, 1, 0], 0), ([0, 1, 0, 1], 0),
+])
+def test_sign_from_four_votes_and_tie(votes, sign):
+    # Decisions 5 to 7 do not take part in the sign
+    assert trim_search.sign_from(votes + [1 - votes[0]] * 3) == sign
+
+
+def test_tie_at_code_16_ends_at_code_0():
+    # A part with almost no offset ties 2 to 2, then every CALH-high vote reads the half step
+    frames = [[1, 0, 0, 1, 1, 0, 1]] + [[1, 0, 1, 0, 0, 0, 0]] * 4
+    frame = Scripted(frames)
+    assert trim_search.search_code(frame) == 0
+    assert frame.codes == [16, 7, 3, 1, 0]
+
+
+@pytest.mark.parametrize("frames, value, used", [
+    ([[0, 0, 0, 0, 1, 1, 1]], 1, 1),
+    ([[1, 1, 1, 1, 0, 0, 0]], 0, 1),
+    ([[1, 1, 1, 1, 1, 0, 1], [0, 0, 0, 0, 1, 1, 0], [1, 1, 1, 1, 1, 1, 1]], 1, 3),
+    ([[0, 0, 0, 0, 0, 1, 0], [1, 1, 1, 1, 0, 0, 1], [0, 0, 0, 0, 0, 0, 0]], 0, 3),
+    ([[0, 0, 0, 0, 1, 0, 1], [0, 0, 0, 0, 1, 1, 1]], 1, 2),
+    ([[1, 1, 1, 1, 0, 1, 0], [1, 1, 1, 1, 0, 0, 0]], 0, 2),
+])
+def test_calh_vote_repeats_until_three_ahead(frames, value, used):
+    frame = Scripted(frames)
+    assert trim_search.calh_vote(frame, 5) == value
+    assert frame.codes == [5] * used
+
+
+def test_calh_vote_without_a_lead_fails():
+    frame = Scripted([[0, 0, 0, 0, 1, 0, 1], [0, 0, 0, 0, 0, 1, 0]] * 4)
+    with pytest.raises(trim_search.SimulationError):
+        trim_search.calh_vote(frame, 5)
+
+
+def test_majority_in_both_orders_and_tie():
+    assert trim_search.majority([1, 1, 0], None) == 1
+    assert trim_search.majority([0, 1, 1], None) == 1
+    assert trim_search.majority([0, 0, 1], None) == 0
+    assert trim_search.majority([1, 0, 0], None) == 0
+    assert trim_search.majority([1, 0], "tie") == "tie"
+    with pytest.raises(trim_search.SimulationError):
+        trim_search.majority([1, 3, 0], None)
+    with pytest.raises(trim_search.SimulationError):
+        trim_search.majority([], None)
+
+
+def test_sign_vote_outvotes_one_stray_decision():
+    # One noisy decision of four at code 16 against the offset
+    comparator = Comparator(12.8, 3.3)
+    frames = iter([[1, 0, 1, 1, 1, 1, 1]])
+    code = trim_search.search_code(lambda c: next(frames) if c == 16 else comparator.frame(c))
+    assert code == 4
 
 
 def test_threshold_bisection_finds_a_known_offset():

@@ -5,12 +5,13 @@
 module alkir_sequencer_reset_tb;
 
     localparam int PERIOD = 12500;
-    localparam int WIDTH  = 94;
+    localparam int WIDTH  = 99;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        cal = 1'b0;
     logic        dec = 1'b0;
+    logic [4:0]  trim = 5'd19;
     logic [23:0] samp, park;
     logic [1:0]  park_s;
     logic [6:0]  up, dn;
@@ -18,11 +19,12 @@ module alkir_sequencer_reset_tb;
     logic        split, cmprst, cmp_en, calh;
     logic [6:0]  dout;
     logic        dvalid;
+    logic [4:0]  trim_reg;
 
     alkir_sequencer dut (.*);
 
     wire [WIDTH-1:0] outputs = {samp, park, park_s, up, dn, share, track, conn,
-                                split, cmprst, cmp_en, calh, dout, dvalid};
+                                split, cmprst, cmp_en, calh, dout, dvalid, trim_reg};
 
     // Bits that were ever unknown since reset was asserted
     logic [WIDTH-1:0] seen_unknown = '0;
@@ -54,7 +56,15 @@ module alkir_sequencer_reset_tb;
         // Release reset and run past the first four conversions
         @(negedge clk);
         #(PERIOD / 4) rst_n = 1'b1;
-        $display("reset released, running 120 cycles");
+        $display("reset released, running 120 cycles, calibrating from cycle 40 to 80");
+        fork
+            begin
+                repeat (40) @(posedge clk);
+                cal = 1'b1;
+                repeat (40) @(posedge clk);
+                cal = 1'b0;
+            end
+        join_none
         repeat (120) begin
             @(posedge clk);
             #(PERIOD / 4) check_outputs();

@@ -16,6 +16,7 @@ module alkir_sequencer_tb;
     logic        split, cmprst, cmp_en, calh;
     logic [6:0]  dout;
     logic        dvalid;
+    logic [4:0]  trim, trim_reg;
 
     alkir_sequencer dut (.*);
 
@@ -27,6 +28,8 @@ module alkir_sequencer_tb;
     logic        want_split, want_cmprst, want_cmp_en;
     logic [6:0]  want_dout;
     logic        want_dvalid;
+    logic        want_calh;
+    logic [4:0]  want_trim_reg;
 
     int passed = 0;
     int failed = 0;
@@ -38,6 +41,23 @@ module alkir_sequencer_tb;
 
     int conversion = 0;
     int start = -1;
+    int valid_count = 0;
+
+    // Frames that calibrate, by frame since the release of reset. CAL is
+    // changed in mid-frame, five cycles in, for the frame after.
+    bit cal_plan[$];
+    int calibrations = 0;
+    int cal_moves = 0;
+    logic [6:0] cal_decisions;
+    logic [7:1] calh_at_decision;
+    int samples_seen[64];
+    int trim_changes = 0;
+    int trim_behind = 0;
+    string dvalid_trace = "";
+
+    // Decisions fed to the calibration frames
+    logic [6:0] cal_pattern[6] = '{7'b1011001, 7'b0100110, 7'b1110001,
+                                   7'b0001111, 7'b1000000, 7'b0111110};
     logic [6:0] code;
     logic [6:0] moved_before;
     int order_failures = 0;
@@ -88,12 +108,16 @@ module alkir_sequencer_tb;
     endfunction
 
     // Count X and Z bits one at a time, because $isunknown misreads wide vectors here
-    function automatic int unknown_bits(logic [93:0] bus);
+    function automatic int unknown_bits(logic [98:0] bus);
         int count = 0;
-        for (int i = 0; i < 94; i++)
+        for (int i = 0; i < 99; i++)
             if (bus[i] !== 1'b0 && bus[i] !== 1'b1)
                 count++;
         return count;
+    endfunction
+
+    function automatic bit calibrates(int frame);
+        return frame >= 0 && frame < cal_plan.size() && cal_plan[frame];
     endfunction
 
     task automatic expect_reset();
@@ -110,8 +134,11 @@ module alkir_sequencer_tb;
         want_cmp_en = 1'b0;
         want_dout   = '0;
         want_dvalid = 1'b0;
+        want_calh   = 1'b0;
+        want_trim_reg = '0;
         conversion  = 0;
         start       = -1;
+        valid_count = 0;
     endtask
 
     task automatic check(string name, logic [31:0] got, logic [31:0] want);
@@ -138,11 +165,12 @@ module alkir_sequencer_tb;
         check("split", split, want_split);
         check("cmprst", cmprst, want_cmprst);
         check("cmp_en", cmp_en, want_cmp_en);
-        check("calh", calh, 1'b0);
+        check("calh", calh, want_calh);
+        check("trim_reg", trim_reg, want_trim_reg);
         check("dout", dout, want_dout);
         check("dvalid", dvalid, want_dvalid);
         check("known", unknown_bits({samp, park, park_s, up, dn, share, track, conn, split,
-                                     cmprst, cmp_en, calh, dout, dvalid}), 0);
+                                     cmprst, cmp_en, calh, dout, dvalid, trim_reg}), 0);
     endtask
 
     // Rising edge of cycle n after reset release
@@ -152,8 +180,10 @@ module alkir_sequencer_tb;
 
         if (n == 0)
             want_share = '0;
+        if (n % 16 == 0)
+            want_trim_reg = trim;
         for (int net = 0; net < 24; net++) begin
-            if (samples_in(net, cycle)) begin
+            if (samples_in(net, cycle) && !calibrates(n / 16)) begin
                 want_samp[net] = 1'b1;
                 want_park[net] = 1'b0;
                 if (net == 23)
@@ -175,7 +205,7 @@ module alkir_sequencer_tb;
 
         want_samp = '0;
         for (int subbank = 0; subbank < 6; subbank++)
-            want_share[subbank] = fourth_tap(subbank, cycle);
+            want_share[subbank] = fourth_tap(subbank, cycle) && !calibrates(n / 16);
 
         if (cycle == 16 || (cycle == 0 && n >= 32))
             start = n;
@@ -184,6 +214,10 @@ module alkir_sequencer_tb;
 
         step = n - start;
         msb  = (start % 32 == 16) ? 0 : 1;
+        if (calibrates(start / 16 - 1)) begin
+            calibration_edge(step);
+            return;
+        end
         if (step == 0) begin
             want_cmprst = 1'b0;
             want_cmp_en = 1'b1;
@@ -210,7 +244,8 @@ module alkir_sequencer_tb;
         end else if (step == 7) begin
             code[0]     = dec;
             want_dout   = code;
-            want_dvalid = conversion >= 5;
+            want_dvalid = valid_count >= 4;
+            valid_count++;
             want_conn   = '0;
             want_up     = '0;
             want_dn     = '0;
@@ -227,10 +262,43 @@ module alkir_sequencer_tb;
         end
     endtask
 
+    // Falling edge of a calibration conversion: the bus runs as in a
+    // conversion, but no group moves and CALH rises after decision 4
+    task automatic calibration_edge(int step);
+        if (step == 0) begin
+            want_cmprst = 1'b0;
+            want_cmp_en = 1'b1;
+            want_split  = 1'b0;
+            want_conn   = (start % 32 == 16) ? 6'b110011 : 6'b111100;
+            conversion++;
+        end else if (step <= 6) begin
+            code[7 - step] = dec;
+            if (step == 4)
+                want_calh = 1'b1;
+        end else if (step == 7) begin
+            code[0]     = dec;
+            want_dout   = code;
+            want_dvalid = 1'b0;
+            valid_count = 0;
+            want_calh   = 1'b0;
+            want_conn   = '0;
+            want_track  = want_track | ((start % 32 == 16) ? 6'b110011 : 6'b111100);
+            want_split  = 1'b1;
+            want_cmprst = 1'b1;
+            want_cmp_en = 1'b0;
+            start = -1;
+        end
+    endtask
+
     // Ideal comparator: dec is 1 while the held input is at or above the DAC
     task automatic comparator(int n);
         int step = (start < 0) ? 0 : n - start;
-        if (step >= 1 && step <= 7)
+        if (step >= 1 && step <= 7 && calibrates(start / 16 - 1)) begin
+            dec = cal_pattern[calibrations % 6][7 - step];
+            calh_at_decision[step] = calh;
+            if ((up | dn) != 0)
+                cal_moves++;
+        end else if (step >= 1 && step <= 7)
             dec = (held[(conversion - 1) % 8] >= 100 * dac_lsb(up, dn));
         else
             dec = ((n * 7) % 5) < 2;
@@ -241,7 +309,7 @@ module alkir_sequencer_tb;
         int step = (start < 0) ? 0 : n - start;
         logic [6:0] moved_now;
         logic [6:0] expected;
-        if (step < 1 || step > 6)
+        if (step < 1 || step > 6 || calibrates(start / 16 - 1))
             return;
         if (step == 1)
             order_failures = 0;
@@ -259,7 +327,17 @@ module alkir_sequencer_tb;
             #(QUARTER);
             $sformat(where, "cycle %0d.%0d high", n / 32, n % 32);
             check_all();
+            if (n / 16 < 64)
+                samples_seen[n / 16] += $countones(samp);
+            if (trim_reg !== trim)
+                trim_behind++;
             comparator(n);
+            if (n % 16 == 5 && cal_plan.size() > 0)
+                cal = calibrates(n / 16 + 1);
+            if (n % 7 == 3) begin
+                trim = (trim * 5 + 3) % 32;
+                trim_changes++;
+            end
             moved_before = up | dn;
             #(QUARTER);
             falling_edge(n);
@@ -267,10 +345,23 @@ module alkir_sequencer_tb;
             $sformat(where, "cycle %0d.%0d low", n / 32, n % 32);
             check_all();
             check_group_order(n);
-            if (n % 32 == 23 || (n % 32 == 7 && n >= 32)) begin
+            if ((n % 32 == 23 || (n % 32 == 7 && n >= 32)) && calibrates(n / 16 - 1)) begin
+                cal_decisions = cal_pattern[calibrations % 6];
+                check("calibration dout", dout, cal_decisions);
+                check("calibration dvalid", dvalid, 1'b0);
+                check("calibration calh", calh_at_decision, 7'b1110000);
+                check("calibration moves", cal_moves, 0);
+                $display({"calibration of frame %0d: decisions %b, dout %b, dvalid %0d, ",
+                          "calh at decisions 7 to 1 %b, %0d group moves"},
+                         n / 16 - 1, cal_decisions, dout, dvalid, calh_at_decision, cal_moves);
+                calibrations++;
+                cal_moves = 0;
+                dvalid_trace = {dvalid_trace, $sformatf(" %0d", dvalid)};
+            end else if (n % 32 == 23 || (n % 32 == 7 && n >= 32)) begin
                 check("code", dout, ideal_code(held[(conversion - 1) % 8]));
                 $display("conversion %0d: held %0d/100 LSB, code %0d, dvalid %0d",
                          conversion, held[(conversion - 1) % 8], dout, dvalid);
+                dvalid_trace = {dvalid_trace, $sformatf(" %0d", dvalid)};
                 if (held[(conversion - 1) % 8] == 4797) begin
                     check("R6 code", dout, 111);
                     check("R6 group order", order_failures, 0);
@@ -303,6 +394,7 @@ module alkir_sequencer_tb;
     initial begin
         clk = 1'b0;
         cal = 1'b0;
+        trim = 5'd16;
         dec = 1'b0;
         rst_n = 1'b0;
 
@@ -321,6 +413,34 @@ module alkir_sequencer_tb;
         #(3 * QUARTER - 10);
         reset_and_release(2);
         run_cycles(0, 40);
+
+        // Calibrate frames 0 to 2 from reset, then raise and lower CAL in mid-frame
+        $display("calibration frames from reset and CAL changed in mid-frame");
+        #(QUARTER);
+        rst_n = 1'b0;
+        #(10);
+        expect_reset();
+        cal_plan = '{1, 1, 1, 0, 0, 0, 0, 0, 1, 0, 0, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0};
+        cal = calibrates(0);
+        dvalid_trace = "";
+        trim_changes = 0;
+        trim_behind = 0;
+        for (int frame = 0; frame < 64; frame++)
+            samples_seen[frame] = 0;
+        #(3 * QUARTER - 10);
+        reset_and_release(2);
+        run_cycles(0, 320);
+        $display("dvalid by conversion:%s", dvalid_trace);
+        check("dvalid sequence", dvalid_trace == " 0 0 0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 1 1", 1);
+        for (int frame = 6; frame <= 12; frame++)
+            $display("frame %0d: CAL plan %0d, %0d samples", frame, calibrates(frame),
+                     samples_seen[frame]);
+        check("samples of frame 7, CAL raised in it", samples_seen[7], 16);
+        check("samples of frame 8, calibrating", samples_seen[8], 0);
+        check("samples of frame 9, CAL lowered in frame 8", samples_seen[9], 16);
+        $display("%0d TRIM changes, %0d checks with trim_reg behind TRIM", trim_changes,
+                 trim_behind);
+        check("trim_reg lags TRIM", trim_behind > 0, 1);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)
