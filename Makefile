@@ -6,7 +6,7 @@ CONFIG := signoff/alkir.toml
 CORNER ?= tt
 SIM_DIR = build/signoff/alkir.sim.$(1)/spec/$(1)/$(2)
 
-.PHONY: all rtl array check test signoff pending converter plots tables blocks flow clean
+.PHONY: all rtl array layout check test signoff pending converter plots tables blocks crossed flow clean
 
 all: rtl array converter plots
 
@@ -19,6 +19,10 @@ array:
 	@mkdir -p build
 	$(PYTHON) tools/gen_cdac_array.py build/alkir_cdac_array.sp
 	cmp build/alkir_cdac_array.sp spice/alkir_cdac_array.sp
+
+# Draw the unit array of one half (GDS under build/layout, plot under doc)
+layout:
+	$(PYTHON) layout/alkir_cdac_array.py
 
 converter: rtl
 	$(SIGNOFF) sim $(CONFIG) converter_dc --corner $(CORNER)
@@ -43,6 +47,18 @@ blocks: rtl
 	    $(SIGNOFF) sim $(CONFIG) sequencer_cosim --corner $$corner || exit 1; \
 	done
 	$(SIGNOFF) sim $(CONFIG) converter_dc_negative --corner ff_hot
+
+# Each block's shortest bench at the crossed corners, three runs at a time
+CROSSED_CORNERS := ss_hot ff_cold fs_cold fs_hot sf_cold sf_hot ss_cold_passive_low ff_hot_passive_high
+CROSSED_BENCHES := comparator_delay trim_range switch_share bootstrap_stress tap_balance noise
+
+crossed: rtl
+	@mkdir -p build/crossed
+	@for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
+	    echo $$corner $$bench; done; done | xargs -P 3 -n 2 sh -c \
+	    '$(SIGNOFF) sim benches/crossed_corners.toml $$1 --corner $$0 --out build/crossed/$$0.$$1 \
+	    > build/crossed/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	@grep -h "^row\|^[a-z_]* [a-z_]*: " build/crossed/*.log
 
 test: rtl array
 	$(PYTHON) -m pytest -q tests
