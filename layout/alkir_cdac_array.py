@@ -50,7 +50,12 @@ BUS, BUS_PITCH, NECK = 1.6, 6.4, 1.2
 PAIRS = ["CH", "CH", "CH", "CH",
          ("A_A", 2), ("B_A", 2), ("A_B", 2), ("B_B", 2), ("L_C", 2), ("L_D", 2),
          ("A_A", 1), ("B_A", 1), ("A_B", 1), ("B_B", 1), ("L_C", 1), ("L_D", 1)]
-TOPS = ["H", "TOP_A_A", "TOP_A_B", "TOP_B_A", "TOP_B_B", "TOP_L_C", "TOP_L_D"]
+
+# Tops whose buses run over the array, each in the gap above the given row.
+# These are the gaps next to the dummy rows, which no other top crosses, and
+# a bus there costs a fraction of one beside the array with its necks.
+GAP_BUSES = {"TOP_A_A": -1, "TOP_L_D": ROWS - 1}
+TOPS = ["HREF", "TOP_A_A", "TOP_A_B", "TOP_B_A", "TOP_B_B", "TOP_L_C", "TOP_L_D"]
 
 
 def moves_held_charge(first, second):
@@ -59,16 +64,16 @@ def moves_held_charge(first, second):
     The top of A_A or B_A floats from its share until its own conversion while
     the other MSB bank and the LSB bank convert, so coupling to their tops
     moves the held charge, by about 0.08% of DC gain per fF in array_taps.  In
-    the other pairs, H included, array_taps finds no such effect.
+    the other pairs, HREF included, array_taps finds no such effect.
     """
-    if "H" in (first, second):
+    if "HREF" in (first, second):
         return False
     return bool({first, second} & {"TOP_A_A", "TOP_B_A"}) and first[4] != second[4]
 
 
 def top_of(column):
     entry = PAIRS[min(column, COLUMNS - 1 - column)]
-    return "H" if entry == "CH" else "TOP_" + entry[0]
+    return "HREF" if entry == "CH" else "TOP_" + entry[0]
 
 
 def snap(value):
@@ -94,6 +99,23 @@ def taps():
         result.append((subbank, first, pair, COLUMNS - 1 - pair))
         result.append((subbank, second, COLUMNS - 1 - pair, pair))
     return result
+
+
+def history_columns():
+    return [c for c in range(COLUMNS) if PAIRS[min(c, COLUMNS - 1 - c)] == "CH"]
+
+
+def history_lanes(column):
+    """Lanes of the CH units of one column, drawn like a tap 1 or 4 or a tap 2 or 3.
+
+    H lies on the bottom plates of CH, and each column of CH is wired like one
+    tap, so that H carries eight tap nets' wiring and the share ratio holds
+    like for like.  Its pieces are joined at the switches, as a tap's are.
+    """
+    left, near, far = (column, "left"), (column, "near"), (column, "far")
+    if column % 2:
+        return [("H", [left, near]), ("H", [far])]
+    return [("H", [near, far]), ("H", [left])]
 
 
 def tap_lanes(subbank, tap, outer, inner):
@@ -193,17 +215,22 @@ def build():
         x = plate_x(column) + PLATE_W + SHIELD - MESH / 2
         box(MET3, x, bottom, x + MESH, top + PLATE_H)
 
-        # Shield neighbouring tops from each other on met4 above the mesh
-        box(MET4, x, bottom, x + MESH, ceiling - 0.3)
-        for row in range(-1, ROWS - 1):
-            cut(VIA3, x + MESH / 2, plate_y(row) + PLATE_H + GAP + MESH / 2)
+        # Shield neighbouring tops on met4 above the mesh where their coupling
+        # would move a held charge
+        if 0 <= column < COLUMNS - 1 and moves_held_charge(top_of(column), top_of(column + 1)):
+            box(MET4, x, bottom, x + MESH, ceiling - 0.3)
+            for row in range(-1, ROWS - 1):
+                cut(VIA3, x + MESH / 2, plate_y(row) + PLATE_H + GAP + MESH / 2)
 
-    # List the nets of the track region, one track each
+    # List the nets of the track region, one track each.  The tracks of CH
+    # columns c and 31 - c share a line, because they lie at opposite ends.
     nets = [tap_lanes(*entry) for entry in taps()]
-    ch_columns = [c for c in range(COLUMNS) if PAIRS[min(c, COLUMNS - 1 - c)] == "CH"]
-    nets.append([("HREF", [(c, side) for c in ch_columns for side in LANE_ROWS])])
+    slots = list(range(len(nets)))
+    for column in history_columns():
+        nets.append(history_lanes(column))
+        slots.append(len(taps()) + min(column, COLUMNS - 1 - column))
     top_band = snap(bottom - 1.5)
-    line_y = [snap(top_band - 1.0 - LINE_PITCH * i) for i in range(2 * len(nets) + 1)]
+    line_y = [snap(top_band - 1.0 - LINE_PITCH * i) for i in range(2 * max(slots) + 3)]
     south = line_y[-1] - 2.0
     region_x0 = snap(plate_x(0) - CHANNEL - 0.6)
     region_x1 = snap(plate_x(COLUMNS) + 0.6)
@@ -211,20 +238,19 @@ def build():
     # Give every tap track the same length, enough for the widest tap, placed
     # over its own vias and as near the centre as they allow
     vias = [[lane_x(*lane) for lane in pieces[0][1]] for pieces in nets]
-    span = max(max(x) - min(x) for x in vias[:-1]) + 2.0
+    span = max(max(x) - min(x) for x in vias) + 2.0
     centre = (plate_x(0) + plate_x(COLUMNS - 1) + PLATE_W) / 2
     windows = []
-    for x in vias[:-1]:
+    for x in vias:
         start = min(max(centre - span / 2, max(x) + 1.0 - span), min(x) - 1.0)
         windows.append((snap(start), snap(start + span)))
-    windows.append((region_x0, region_x1))
     holes = []
     length = [x1 - x0 for x0, x1 in windows]
     lane_list = [[lane_x(*lane) for name, lanes in pieces for lane in lanes] for pieces in nets]
 
     # Draw the lanes, their stubs and the vias up to their tracks
     for index, pieces in enumerate(nets):
-        track = line_y[2 * index + 1]
+        track = line_y[2 * slots[index] + 1]
         box(MET4, windows[index][0], track - LINE / 2, windows[index][1], track + LINE / 2)
         taps_x = []
         for position, (name, lanes) in enumerate(pieces):
@@ -260,18 +286,22 @@ def build():
             holes.append(gdstk.rectangle((group[0] - 0.65, track - 0.65),
                                          (group[-1] + 0.65, track + 0.65)))
 
-    # Report the route of every tap net and the lanes that pass under other
-    # nets' tracks, all of them shielded by the VSSA plane
+    # Report the route of every tap net and of H and the lanes that pass under
+    # other nets' tracks, all of them shielded by the VSSA plane
     passes = []
-    for index in range(len(nets) - 1):
-        own = sum(1 for other, (x0, x1) in enumerate(windows) if other != index
+    for index in range(len(nets)):
+        own = sum(1 for other, (x0, x1) in enumerate(windows)
+                  if slots[other] != slots[index]
                   for x in lane_list[index] if x0 < x < x1)
-        under = sum(1 for other in range(len(nets)) if other != index
+        under = sum(1 for other in range(len(nets)) if slots[other] != slots[index]
                     for x in lane_list[other] if windows[index][0] < x < windows[index][1])
         passes.append(own + under)
-    tap_length = length[:-1]
+    tap_length = length[:len(taps())]
+    history_length = sum(length[len(taps()):])
     print(f"tap routes: {min(tap_length):.2f} to {max(tap_length):.2f} um, "
           f"shielded crossings {min(passes)} to {max(passes)}, unshielded none")
+    print(f"H route: {history_length:.2f} um, {history_length / max(tap_length):.3f} "
+          "times the longest tap route")
 
     # Draw the VSSA met3 plane of the track region and its met4 lines
     region = gdstk.rectangle((region_x0, line_y[-1] - 1.0), (region_x1, top_band))
@@ -300,33 +330,54 @@ def build():
     shield = plate_x(-1) + PLATE_W + SHIELD
     pin(MET2, "VSSA", shield - LANE / 2, south, shield + LANE / 2, south + 0.6)
 
-    # Join each column's tops with a narrow met4 link and lead them up a channel
-    # through the ring
+    # Join each column's tops with a narrow met4 link.  A top with its bus in a
+    # gap reaches it through a via4 pad on every link, and leads up a channel
+    # through the ring only from its outermost column, to its pin.
     necks = {net: [] for net in TOPS}
+    gap_y = {net: plate_y(row) + PLATE_H + GAP + MESH / 2 for net, row in GAP_BUSES.items()}
+    lead_column = {net: min(c for c in range(COLUMNS) if top_of(c) == net) for net in gap_y}
     for column in range(COLUMNS):
         net = top_of(column)
         x = plate_x(column)
         neck = x + PLATE_W + 0.6
         for row in range(ROWS):
             box(MET4, x + 0.5, plate_y(row) + 0.14, x + 0.5 + CAP, plate_y(row) + 0.14 + CAP)
-        box(MET4, x + 1.55, plate_y(0) + 0.14, x + 1.95, ceiling + 0.8)
-        box(MET4, x + 0.5, ceiling - 0.14, neck + NECK, ceiling + 0.8)
-        necks[net].append(neck)
+        low, high = plate_y(0) + 0.14, ceiling + 0.8
+        if net in gap_y:
+            y = gap_y[net]
+            low, high = min(low, y), max(ceiling - 0.14, y)
+            box(MET4, x + 1.15, y - 0.6, x + 2.35, y + 0.6)
+            cut(VIA4, x + 1.75, y, 0.8)
+            necks[net].append(x + 1.75)
+        box(MET4, x + 1.55, low, x + 1.95, high)
+        if net in gap_y and column != lead_column[net]:
+            continue
 
-    # Stack the buses by span, the narrowest next to the array, so that a neck
-    # crosses another net's bus only where the two nets interleave.  Necks and
-    # pin leads are narrow where they pass under other buses.  Only tops that
-    # would move a held charge get VSSA shields, a met4 line between their
-    # necks and a met5 line between their buses, because every shield adds
-    # capacitance to the tops and lowers alpha.
-    order = sorted(TOPS, key=lambda net: max(necks[net]) - min(necks[net]))
+        # Lead up to the ring, closing the notch under a pad just above
+        reach = ceiling + 0.8
+        if net in gap_y and gap_y[net] > ceiling:
+            reach = gap_y[net] - 0.6
+        box(MET4, x + 0.5, ceiling - 0.14, neck + NECK, reach)
+        if net not in gap_y:
+            necks[net].append(neck)
+
+    # Stack the other buses by span, the narrowest next to the array, so that
+    # a neck crosses another net's bus only where the two nets interleave.
+    # Necks and pin leads are narrow where they pass under other buses.  Only
+    # tops that would move a held charge get VSSA shields, a met4 line between
+    # their necks and a met5 line between their buses, because every shield
+    # adds capacitance to the tops and lowers alpha.
+    order = sorted([net for net in TOPS if net not in gap_y and net != "HREF"],
+                   key=lambda net: max(necks[net]) - min(necks[net]))
     base = top + PLATE_H + 1.5
     bus_y = {net: base + BUS_PITCH * index for index, net in enumerate(order)}
     north = bus_y[order[-1]] + BUS + 3.0
+    leads = [c for c in range(COLUMNS) if top_of(c) not in gap_y or c == lead_column[top_of(c)]]
     for column in range(COLUMNS - 1):
-        if moves_held_charge(top_of(column), top_of(column + 1)):
+        if moves_held_charge(top_of(column), top_of(column + 1)) and \
+                {column, column + 1} <= set(leads):
             x = plate_x(column) + PLATE_W + 0.6 + NECK + 0.6
-            box(MET4, x, top + 0.5, x + NECK, bus_y["H"] + BUS)
+            box(MET4, x, top + 0.5, x + NECK, bus_y[order[-1]] + BUS)
             cut(VIA3, x + NECK / 2, top + PLATE_H / 2)
     for index, net in enumerate(order):
         y = bus_y[net]
@@ -334,12 +385,10 @@ def build():
             box(MET4, neck + 0.4, ceiling, neck + 0.8, y)
             box(MET4, neck, y, neck + NECK, y + BUS)
             cut(VIA4, neck + NECK / 2, y + BUS / 2, 0.8)
-        if net == "H":
-            continue
         box(MET5, min(necks[net]) - 0.3, y, max(necks[net]) + NECK + 0.3, y + BUS)
 
         # Shield the bus from the next one, tied down to the ring at both ends
-        if moves_held_charge(net, order[index + 1]):
+        if index + 1 < len(order) and moves_held_charge(net, order[index + 1]):
             ends = (min(necks[net]) - PITCH_X + NECK + 0.6, max(necks[net]) + NECK + 0.6)
             shield = y + BUS_PITCH / 2
             box(MET5, ends[0] - 0.3, shield, ends[1] + NECK + 0.3, shield + BUS)
@@ -355,12 +404,28 @@ def build():
         cut(VIA4, spur + NECK / 2, y + BUS / 2, 0.8)
         pin(MET4, net, spur + 0.4, north - BUS, spur + 0.8, north)
 
-    # Take H down the west side to the switch side
-    riser = west - 4.0
-    y = bus_y["H"]
-    box(MET5, riser, y, max(necks["H"]) + NECK + 0.3, y + BUS)
-    box(MET5, riser, south, riser + BUS, y + BUS)
-    pin(MET5, "H", riser, south, riser + BUS, south + BUS)
+    # Run the gap buses over the array, each with its pin lead beside the
+    # outermost column, clear of the stacked buses
+    for net, y in gap_y.items():
+        box(MET5, min(necks[net]) - 0.8, y - BUS / 2, max(necks[net]) + 0.8, y + BUS / 2)
+        lead = plate_x(lead_column[net]) + PLATE_W + 0.6
+        box(MET4, lead + 0.4, ceiling, lead + 0.8, north)
+        pin(MET4, net, lead + 0.4, north - BUS, lead + 0.8, north)
+
+    # Join the CH tops of each side on a short bus beside the innermost one,
+    # with an HREF pin at that side's edge
+    y = bus_y[order[0]]
+    for side in (west, east):
+        group = [neck for neck in necks["HREF"] if (neck < (west + east) / 2) == (side == west)]
+        for neck in group:
+            box(MET4, neck + 0.4, ceiling, neck + 0.8, y)
+            box(MET4, neck, y, neck + NECK, y + BUS)
+            cut(VIA4, neck + NECK / 2, y + BUS / 2, 0.8)
+        x0, x1 = min(group) - 0.3, max(group) + NECK + 0.3
+        x0, x1 = (west, x1) if side == west else (x0, east + PLATE_W)
+        box(MET5, x0, y, x1, y + BUS)
+        edge = x0 if side == west else x1 - BUS
+        pin(MET5, "HREF", edge, y, edge + BUS, y + BUS)
     return library, cell
 
 
