@@ -3,12 +3,13 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/alkir.toml
+ARRAY_CONFIG := signoff/alkir_array.toml
 CORNER ?= tt
 SIM_DIR = build/signoff/alkir.sim.$(1)/spec/$(1)/$(2)
 
-.PHONY: all rtl array layout check test signoff pending converter plots tables blocks crossed flow clean
+.PHONY: all rtl array layout array-taps check test signoff pending converter plots tables blocks crossed flow clean
 
-all: rtl array converter plots
+all: rtl array layout converter plots
 
 include rtl/sequencer.mk
 
@@ -24,7 +25,12 @@ array:
 layout:
 	$(PYTHON) layout/alkir_cdac_array.py
 
-converter: rtl
+# The drawn array's filter on its extraction at every corner. It stands in for
+# the array_rejection row of signoff run, which refuses a deck with no supply.
+array-taps: layout
+	$(SIGNOFF) sim $(ARRAY_CONFIG) array_taps --corner tt,ss_cold,ff_hot --out build/array_taps
+
+converter: rtl layout
 	$(SIGNOFF) sim $(CONFIG) converter_dc --corner $(CORNER)
 
 plots:
@@ -39,7 +45,7 @@ flow:
 
 # Block decks that cover design-review cases, run one after another because
 # runs of one bench share a build folder
-blocks: rtl
+blocks: rtl layout
 	for corner in tt ss_cold ff_hot; do \
 	    $(SIGNOFF) sim $(CONFIG) switch_share --corner $$corner || exit 1; \
 	    $(SIGNOFF) sim $(CONFIG) bootstrap_stress --corner $$corner || exit 1; \
@@ -52,7 +58,7 @@ blocks: rtl
 CROSSED_CORNERS := ss_hot ff_cold fs_cold fs_hot sf_cold sf_hot ss_cold_passive_low ff_hot_passive_high
 CROSSED_BENCHES := comparator_delay trim_range switch_share bootstrap_stress tap_balance noise
 
-crossed: rtl
+crossed: rtl layout
 	@mkdir -p build/crossed
 	@for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
 	    echo $$corner $$bench; done; done | xargs -P 3 -n 2 sh -c \
@@ -68,11 +74,19 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# Print the open items whatever the verdict, then keep the verdict's exit code
-signoff: rtl
-	@$(SIGNOFF) run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+# Run both configurations side by side, print their reports and the open
+# items whatever the verdicts, then fail if either failed
+signoff: rtl layout
+	@mkdir -p build
+	@$(SIGNOFF) run $(ARRAY_CONFIG) > build/signoff_array.log 2>&1 & array=$$!; \
+	$(SIGNOFF) run $(CONFIG) > build/signoff_converter.log 2>&1; converter=$$?; \
+	wait $$array; array_status=$$?; \
+	cat build/signoff_array.log build/signoff_converter.log; \
+	$(MAKE) --no-print-directory pending; \
+	echo "signoff exit codes: $(ARRAY_CONFIG) $$array_status, $(CONFIG) $$converter"; \
+	test $$array_status -eq 0 && test $$converter -eq 0
 
-check: test signoff
+check: test array-taps signoff
 
 clean:
 	rm -rf build

@@ -41,12 +41,13 @@ VBN botn_src 0 pwl(0 {vcm} {0.2*tper} {vcm} {0.2*tper+edge} {vcm-vstep/2}
 RBP botp_src botp 50
 RBN botn_src botn 50
 
-* top-plate load: 64 units and the wiring estimate per side
+* top-plate load: 64 units and the wiring per side, 136 fF of the drawn
+* array's converting tops (MSBa set, extracted) and 90 fF estimated outside it
 * The units share one mismatch draw (m=64), which only moves alpha.
 XLP cmp_p botp sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=64
 XLN cmp_n botn sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=64
-CWP cmp_p 0 130f
-CWN cmp_n 0 130f
+CWP cmp_p 0 226f
+CWN cmp_n 0 226f
 
 XDUT cmp_p cmp_n clkc cmprst calh trim4 trim3 trim2 trim1 trim0 dec vrefp vcm_pin vrefn vdda 0 alkir_strongarm
 CDEC dec 0 5f
@@ -63,13 +64,14 @@ save v(cmp_p) v(cmp_n) v(clkc) v(dec)
 let tstop = 3 * tper
 let tsettle = 4n
 
-* scale the step to 3.6 mV at the comparator input
+* scale the step to 3.4 mV at the comparator input, half an LSB times 0.73,
+* the lowest alpha of the converter on the extracted array (ff_hot)
 tran 5p $&tstop
 meas tran t_clk1 when v(clkc)=$&vhalf rise=1
 let t_probe = t_clk1 - 50p
 let vdiff = v(cmp_p) - v(cmp_n)
 meas tran drive find vdiff at=$&t_probe
-let vstep_new = 4.6m * 3.6m / abs(drive)
+let vstep_new = 4.6m * 3.4m / abs(drive)
 alterparam vstep = $&vstep_new
 reset
 tran 5p $&tstop

@@ -24,7 +24,10 @@ VTRIMBENCH1 trim1 0 pwl(0 0 {41.75/fclk} 0 {41.75/fclk + 100p} {vddd})
 VTRIMBENCH0 trim0 0 pwl(0 0 {41.75/fclk} 0 {41.75/fclk + 100p} {vddd})
 
 * reset and three calibration conversions, the last loaded into DOUT at 61.5 / fclk
-.option klu
+* Device bypass skips the model load of a transistor whose terminals have not
+* moved since the last iteration. At ss_cold it cut the run from 989 s to 753 s
+* of CPU with the same codes, y and power, and alpha within 0.0002.
+.option klu bypass=1
 .tran 1n {62/fclk}
 
 .control

@@ -1,7 +1,10 @@
 * ALKIR converter bench records
 
 * reset plus 136 cycles of conversion and a few to spare
-.option klu
+* Device bypass skips the model load of a transistor whose terminals have not
+* moved since the last iteration. At ss_cold it cut the run from 989 s to 753 s
+* of CPU with the same codes, y and power, and alpha within 0.0002.
+.option klu bypass=1
 .tran 1n {144/fclk}
 
 .control

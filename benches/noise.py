@@ -12,8 +12,10 @@ import numpy as np
 
 BOLTZMANN = 1.380649e-23
 
-# Top-plate wiring per side, the same estimate as the comparator decks
-WIRING_FF = 130
+# Top-plate wiring per side outside the array (routes to the top switches and
+# the comparator, switch junctions), estimated; the wiring inside the drawn
+# array comes from its extraction in the netlist
+WIRING_FF = 90
 
 # Subbank top plates of the MSBa bank and of the LSB bank, which one conversion samples
 SAMPLED_TOPS = ("TOP_A_A", "TOP_A_B", "TOP_L_C", "TOP_L_D")
@@ -124,6 +126,41 @@ def parse_capacitors(text):
                 raise MeasurementError(f"unreadable capacitor: {line}") from error
             cells[current].append((words[0], words[1], words[2], width, length, multiplier))
     return cells
+
+
+def capacitance(word):
+    """Farads from a SPICE value such as 2.5e-15 or 2.5f."""
+    match = re.fullmatch(rf"({NUMBER})([fpn]?)", word.lower())
+    if not match:
+        raise MeasurementError(f"unreadable capacitance: {word}")
+    return float(match.group(1)) * {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9}[match.group(2)]
+
+
+def top_wiring(text):
+    """Extracted capacitance of the sampled tops, to their own bottom plates and to the rest."""
+    own = other = 0.0
+    inside = False
+    for raw in text.splitlines():
+        words = raw.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == "alkir_cdac_array"
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("c"):
+            if len(words) < 4:
+                raise MeasurementError(f"unreadable capacitor: {raw.strip()}")
+            first, second, value = words[1].upper(), words[2].upper(), capacitance(words[3])
+            if (first in SAMPLED_TOPS) == (second in SAMPLED_TOPS):
+                continue
+            top, net = (first, second) if first in SAMPLED_TOPS else (second, first)
+            if net.startswith("BOT_" + top[4:]):
+                own += value
+            else:
+                other += value
+    return own, other
 
 
 def sampled_sizes(cells):
@@ -254,11 +291,13 @@ def main():
     names = ["cin_f", "t_int_s", "vx_trip_v"] + [f"cap{i}_f" for i in range(len(sizes))]
     values = parse_values(text, names)
     unit = {size: values[f"cap{i}_f"] for i, size in enumerate(sizes)}
-    sampled_f = sum(count * unit[size] for size, count in sampled.items())
+    own_f, other_f = top_wiring(Path(netlist).read_text())
+    sampled_f = sum(count * unit[size] for size, count in sampled.items()) + own_f
     trim_f = sum(count * unit[size] for size, count in trim.items())
-    total_f = sampled_f + values["cin_f"] + WIRING_FF * 1e-15
+    total_f = sampled_f + values["cin_f"] + WIRING_FF * 1e-15 + other_f
     alpha = sampled_f / total_f
     print(f"sampled_ff = {sampled_f * 1e15:.1f}")
+    print(f"top_wiring_ff = {(WIRING_FF * 1e-15 + other_f) * 1e15:.1f}")
     print(f"trim_ff = {trim_f * 1e15:.2f}")
     print(f"comparator_input_ff = {values['cin_f'] * 1e15:.2f}")
     print(f"integration_ns = {values['t_int_s'] * 1e9:.4f}")

@@ -31,12 +31,13 @@ VBN botn_src 0 pulse({vcm} {vcm} {0.2*tper} {edge} {edge} {tper} {2*tper})
 RBP botp_src botp 50
 RBN botn_src botn 50
 
-* top-plate load: 64 units and the wiring estimate per side
+* top-plate load: 64 units and the wiring per side, 136 fF of the drawn
+* array's converting tops (MSBa set, extracted) and 90 fF estimated outside it
 * The units share one mismatch draw (m=64), which only moves alpha.
 XLP cmp_p botp sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=64
 XLN cmp_n botn sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=64
-CWP cmp_p 0 130f
-CWN cmp_n 0 130f
+CWP cmp_p 0 226f
+CWN cmp_n 0 226f
 
 XDUT cmp_p cmp_n clkc cmprst calh trim4 trim3 trim2 trim1 trim0 dec vrefp vcm_pin vrefn vdda 0 alkir_strongarm
 CDEC dec 0 5f

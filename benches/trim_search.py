@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 # Top-plate wiring per side, the same estimate as the comparator decks
-WIRING_FF = 130
+WIRING_FF = 226
 
 DECK = """* ALKIR trim search
 .include {header}

@@ -18,6 +18,34 @@ Whole-converter run time
    simulating one driver for each pair of halves that toggle together, or from
    a shorter reset.
 
+Whole-converter run still over 12 minutes
+   On a 2.0 GHz core the same ``converter_dc`` run at ss_cold took 989 s of
+   CPU, over the 720 s budget, and it timed out at 20 minutes of wall time with
+   twelve other runs on the machine. A 300 ns run spent 118 s of its 155 s of
+   analysis in device loads, with 2865 time points and 10773 iterations.
+   ``.option bypass=1`` skips the load of a transistor whose terminals have
+   not moved since the last iteration. It left the time points and iterations
+   as they were, cut the load time to 71 s, and the whole run to 753 s, with
+   the same codes and y, alpha 0.8217 against 0.8215 and power 69.81 uW
+   against 69.78 uW. Dropping the unused complement inverter of 79 drivers
+   saved another 3% only and was not done.
+
+Share ratio below 2/3
+   H carried 94 fF of parasitics against 66 fF on a subbank's four tap nets,
+   so the share ratio was 0.648 at tt, 0.650 at ss_cold and 0.645 at ff_hot
+   (``share_ratio``), which lifts the 1.25 MHz gain by about 0.25 dB. H now
+   carries eight tap routes of wire and a 1.26 um junction dummy, which gave
+   0.6666, 0.6663 and 0.6672 on the schematic.
+
+Alpha below its budget on the drawn array
+   With the extracted array in place, ``converter_dc`` reads alpha 0.756 at
+   tt, 0.772 at ss_cold and 0.730 at ff_hot against the 0.78 budget, because
+   the drawn converting tops carry 136 fF of wiring where the estimate gave
+   60 fF. The codes do not move, because the DAC steps are attenuated alike.
+   The comparator benches now load the comparator with that wiring (226 fF
+   a side) and the delay bench applies 3.4 mV, half an LSB at alpha 0.73, and
+   the noise bench takes the top wiring from the extraction.
+
 Tap 16 heavier than the other taps
    The first tap-16 pieces had a 1 um split switch and switches of half the
    tap width on the 2-unit piece. An AC run at tt gave 12.1 fF of switch
@@ -110,6 +138,29 @@ Comparator noise over budget
    each integration node and an input pair widened from 4 to 8 um bring it
    to 0.41 mV, and the ss_cold decision time rose from 0.73 to 0.96 ns.
 
+Trimmed offset moved with common mode
+   The trim code is found at the comparator's 0.4 V common mode. Measured
+   again at 0.3 V and 0.5 V (``trim_search``, 20 draws), the residual reached
+   2.97 mV and 2.16 mV at ff_hot against 2 mV, because the offset of each draw
+   moves with common mode by -0.79 to +1.52 mV at 0.3 V and -1.16 to +0.64 mV
+   at 0.5 V. Three attempts were recorded, each over the same 20 draws at
+   ff_hot.
+
+   1. The first comparator (tail 4 um, pair 8/0.15 um, latch 2/0.15 and
+      1/0.15 um): 2.97 mV at 0.3 V and 2.16 mV at 0.5 V.
+   2. Latch devices of four times the area (4/0.3 and 2/0.3 um), to shrink
+      the latch mismatch that the pair's gain refers to the input: worse, with
+      shifts of -2.04 to +3.97 mV and residuals of 4.62 mV and 3.53 mV.
+   3. Tail halved to 2 um, so the pair runs at a higher gm/ID and its gain
+      depends less on common mode: shifts of -0.66 to +1.10 mV and -0.75 to
+      +0.54 mV, and residuals of 1.83 mV and 1.83 mV at ff_hot, 1.96 mV and
+      1.85 mV at ss_cold, 1.71 mV and 1.92 mV at tt. A pair of 8/0.3 um in
+      its place gave 1.53 mV and 1.83 mV at ff_hot but left DEC undecided
+      near zero input at ss_cold, so the halved tail went in. Its decision at
+      ss_cold takes 1.33 ns against 0.96 ns, and its noise at 85 C is 0.48 mV
+      at tt (schematic, 20 fixed-seed draws per corner, before the drawn
+      array went in).
+
 Metastable operating point
    The DC operating point leaves the SR latch metastable (24 uA through it at
    time zero). It resolves at the first clock, so idle current is taken from a
@@ -118,6 +169,199 @@ Metastable operating point
 Stray simulator file
    libngspice wrote ``bsim4v5.out`` into the project root. The command benches
    run ngspice in ``$SIGNOFF_DIR``.
+
+Crossed corners
+---------------
+
+The locked corners pair slow with cold and fast with hot. Each block's
+shortest bench was also run once at the crossings that the supply,
+temperature and passive ranges allow (``make crossed``, corners in
+``benches/crossed_corners.toml``), on the schematic before the drawn array
+went in and before the comparator's tail was halved. The noise row forces
+85 C. No row was missed. The budgets of the bootstrapped gate were missed at
+three crossings, while the figures those budgets protect held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Decision (ns)
+     - Trim span (mV)
+     - Trim step (mV)
+     - Share (%)
+     - Injection (LSB)
+     - Boost (V)
+     - Stress (V)
+     - Tap settling (LSB)
+     - Tap spread (fF)
+     - Noise (mV)
+   * - Limit or budget
+     - 2.5
+     - 40
+     - 2.9 to 3.6
+     - 99
+     - 0.3
+     - 1.45 to 1.65
+     - 1.95
+     - 0.1
+     - 1
+     - 1.2
+   * - ss, 1.71 V, 85 C
+     - 0.762
+     - 48.96
+     - 3.25 to 3.28
+     - 99.996
+     - 0.031
+     - 1.456 to 1.511
+     - 1.749
+     - 0.051
+     - 0.34
+     - 0.464
+   * - ff, 1.89 V, -20 C
+     - 0.460
+     - 48.88
+     - 3.25 to 3.27
+     - 99.999
+     - 0.058
+     - 1.614 to 1.667
+     - 1.926
+     - 0.028
+     - 0.16
+     - 0.699
+   * - fs, 1.71 V, -20 C
+     - 0.666
+     - 48.94
+     - 3.22 to 3.30
+     - 99.998
+     - 0.043
+     - 1.462 to 1.513
+     - 1.755
+     - 0.039
+     - 0.18
+     - 0.558
+   * - fs, 1.71 V, 85 C
+     - 0.610
+     - 48.98
+     - 3.26 to 3.27
+     - 99.997
+     - 0.046
+     - 1.456 to 1.507
+     - 1.748
+     - 0.049
+     - 0.45
+     - 0.558
+   * - sf, 1.71 V, -20 C
+     - 0.847
+     - 48.88
+     - 3.25 to 3.27
+     - 99.999
+     - 0.054
+     - 1.458 to 1.518
+     - 1.767
+     - 0.030
+     - 0.27
+     - 0.490
+   * - sf, 1.71 V, 85 C
+     - 0.667
+     - 48.89
+     - 3.24 to 3.28
+     - 99.998
+     - 0.042
+     - 1.456 to 1.511
+     - 1.744
+     - 0.038
+     - 0.04
+     - 0.490
+   * - ss, 1.71 V, -20 C, res and cap low
+     - 0.851
+     - 46.11
+     - 3.06 to 3.08
+     - 99.999
+     - 0.036
+     - 1.422 to 1.490
+     - 1.772
+     - 0.035
+     - 0.08
+     - 0.499
+   * - ff, 1.89 V, 85 C, res and cap high
+     - 0.454
+     - 51.50
+     - 3.43 to 3.45
+     - 99.998
+     - 0.048
+     - 1.644 to 1.690
+     - 1.925
+     - 0.039
+     - 0.01
+     - 0.657
+
+Boost below its budget with small capacitors
+   At ss, 1.71 V, -20 C with cap low, the boosted gate falls to 1.422 V
+   against 1.45 V, because the boot capacitor shrinks while the gate's
+   junctions do not. The tap still settles to 0.035 LSB against 0.1 LSB, the
+   figure the budget protects, so the boot capacitor was left at 4.4 um.
+
+Boost above its budget at high supply
+   At ff with 1.89 V, the boost reaches 1.667 V at -20 C and 1.690 V at 85 C
+   with cap high, against 1.65 V. The worst device still sees 1.926 V against
+   the 1.95 V stress rule that the budget protects, so nothing was changed.
+
+Drawn array
+-----------
+
+Tap routes crossing under tracks
+   Met2 lanes running under met3 tracks of other taps coupled 0.036 fF per
+   crossing, 0.21 fF between every pair of taps, over the 0.2 fF budget. The
+   tracks moved to met4 over a VSSA met3 plane, and those couplings vanished.
+
+Taps of one column coupled through their lanes
+   Lanes passing the plates of the other tap in a column gave 2.1 fF between
+   taps 1 and 4 of a subbank. Met2 shields under the plate edges brought it to
+   0.85 fF, and the rest was thick met3 edge to edge, about 0.2 fF for each
+   facing pair of plates. A VSSA met3 mesh between plates and lanes set back
+   0.9 um behind the shields brought it to 0.084 fF.
+
+Top buses coupled
+   Unshielded neighbouring met5 buses, up to 13.5 fF between tops, read a DC
+   gain of 0.980 from the array. Nested buses with met5 and met4 shields
+   between tops that hold charge brought it to 0.998. Shielding every pair
+   added 236 fF to the converting tops, so only the pairs that move a held
+   charge are shielded.
+
+H far lighter than the subbanks
+   With H on CH's top plates, a tap net carried 66 fF of wiring (lanes,
+   shields and mesh) and H only 111 fF, so the array alone gave a share ratio
+   of 0.535 at tt, 0.549 at ss_cold and 0.518 at ff_hot, out of reach of any
+   dummy. H now lies on CH's bottom plates, and each CH column is wired as one
+   tap. H then carries 543.3 fF of wiring against eight taps' 545.5 fF, and the
+   array alone gives 0.6661, 0.6661 and 0.6660 (``array_taps``).
+
+Top plates heavier than the estimate
+   The four converting tops carry 136 fF (MSBa set) and 119 fF (MSBb set) of
+   wiring inside the array, against 60 fF that the estimate gave them. Buses
+   over the array for A_A and L_D and fewer shields took 30 fF off. Moving B_A
+   or B_B over the array as well read DC gains of 0.9899 and 0.9928, out of
+   the 0.5% budget, and minimum-width met5 buses at a tighter pitch coupled
+   more than they saved. Alpha therefore falls below its 0.78 budget (see
+   the converter notes).
+
+Notch at a neck
+   A 0.03 um met4 notch between a neck and its pad failed m4.2 in both DRC
+   decks. The neck now runs up to the pad.
+
+Sequencer calibration
+---------------------
+
+Conditional include
+   Default CAL and TRIM sources switched by ``.if`` on a parameter made
+   ngspice report the kit's parameters as undefined once the SKY130 library
+   was loaded, and every converter deck stopped at parse. The defaults are now
+   sources behind 10 kOhm, which a deck overrides with its own.
+
+Bottom-plate move read as a unit error
+   The calibration deck's largest group move, 0.010 mV, was refused as a
+   figure that seems to lack its unit's prefix. The bench lists it in
+   ``as_printed``.
 
 Sequencer
 ---------

@@ -5,7 +5,9 @@ The plan of the converter was reviewed before any circuit was drawn, by working
 concrete cases through it: headroom, range and timing at the worst corner, the
 sequencer's order of events, and the run time of the longest bench. Every fault
 that could be shown with a failing case was accepted and the plan was changed
-before design work started. A second reading of the plan later added R11. The
+before design work started. A second reading of the plan later added R11, a
+review of the additions for calibration, the drawn array and the model added
+R12 to R16, and a review of the first converter added R17. The
 table keeps, for each fault, the case that failed, the fix, and the test or run
 that covers it. A covering run is marked *run* with its result, or *pending*
 with the part of the project that will bring it.
@@ -42,11 +44,12 @@ with the part of the project that will bring it.
      - Ratio-defined trim: identical sign and magnitude arrays on CMP_P and
        CMP_N, stepping from VCM to VREFP or VREFN at the start of each
        conversion.
-     - Run: ``trim_range`` at every corner, span 46.1 to 51.5 mV, steps 3.07
-       to 3.45 mV. Run: ``trim_search`` over 20 draws at every corner,
-       residual at most 1.60 mV. Run, open: the residual at input common
-       modes of 0.3 V and 0.5 V reaches 2.97 mV and 2.16 mV at ff_hot
-       (``trim_common_mode`` in ``signoff/pending``).
+     - Run: ``trim_range`` at every corner prints the span and the smallest
+       and largest step. Run: ``trim_search`` over 20 draws at every corner
+       (row offset_after_trim). Run: the residual at comparator common modes
+       of 0.3 V and 0.5 V, first 2.97 mV and 2.16 mV at ff_hot, at most
+       1.96 mV after the third attempt halved the comparator's tail (rows
+       trim_common_mode_low and trim_common_mode_high).
    * - R3
      - A fixed capacitor on one side against a switched bank on the other is
        unbalanced at mid-code by the bank's junctions and series resistance,
@@ -67,9 +70,11 @@ with the part of the project that will bring it.
        join its 2-unit and 1-unit pieces and open after the top plate floats.
        Every other tap carries a junction dummy. Tap nets within 1 fF.
      - Run: ``tap_balance`` reads the 24 tap nets of one half on transistors,
-       0.08 fF apart at most (ss_cold). Pending with the model: the spread
-       and nominal rejection from the netlist's capacitances, and the
-       20.3 MHz transistor run against the model's y.
+       0.08 fF apart at most (ss_cold). Run: ``array_taps`` reads the
+       extracted array's tap nets 0.37 fF apart and its rejection at 35.79 dB
+       at worst. Pending with the model: the nominal rejection from the whole
+       half's capacitances, and the 20.3 MHz transistor run against the
+       model's y.
    * - R5
      - +0.45 V is exactly 48 LSB and the ideal filter from reset gives 47.97 to
        47.9998 LSB, so a perfect converter reads 111 against 112 from a naive
@@ -99,9 +104,12 @@ with the part of the project that will bring it.
      - CAL pin, taken at a frame boundary. Bottom plates held at VCM, the
        comparator fires seven times with no DAC move, and DVALID stays low for
        four conversions afterwards.
-     - Pending with the calibration mode: the converter-level calibration deck
-       and the Icarus test of CAL raised in mid-frame. The CAL pin exists and
-       the comparator has its half-unit step (CALH).
+     - Run: the Icarus testbench of the sequencer raises CAL in mid-frame and
+       checks that it takes effect at the next frame boundary, the DVALID
+       sequence, DOUT against the decisions and no group move.
+       Run: ``converter_calibration`` at tt on transistors (see R13).
+       Pending (``calibration_corners``): the deck at ss_cold and ff_hot with
+       one mismatch draw and its code against the block-level search.
    * - R8
      - Every bootstrapped switch sees 2.8 V gate to bulk in tracking, and a tap
        left at VREFN sees 2.3 V gate to source at turn-on at ff_hot.
@@ -118,9 +126,12 @@ with the part of the project that will bring it.
      - major
      - CI within 30 minutes, a whole-converter run within 12 minutes on one
        core at ss_cold, and planted faults only on short benches.
-     - Run: every whole-converter bench prints its CPU time, 407 s to 483 s
-       for one run (483 s at ss_cold). Run: ``.ci/run`` with ``make check``
-       took 17 minutes 17 seconds on 8 cores.
+     - Run: every whole-converter bench prints its CPU time. Device bypass
+       took a ``converter_dc`` run at ss_cold from 989 s to 753 s of CPU on a
+       2.0 GHz core, and 785 s with the extracted array and other runs
+       beside it, still over the 720 s budget on that core
+       (``converter_run_time`` in ``signoff/pending``). The README records the
+       CI run and its CPU time.
    * - R10
      - The attenuation budget (alpha at least 0.85) contradicted its own
        parasitic bound, which gives 0.82 at cap low.
@@ -128,10 +139,13 @@ with the part of the project that will bring it.
      - Alpha at least 0.78 with the trim arrays. The comparator bench applies
        3.6 mV and the noise bench refers the comparator with the corner's
        alpha.
-     - Run: ``converter_dc`` prints alpha, 0.811 at tt, 0.822 at ss_cold and
-       0.789 at ff_hot. Run: the noise bench computes
-       alpha from the netlist with a 130 fF wiring estimate and refers the
-       comparator with it.
+     - Run: ``converter_dc`` on the extracted array prints alpha, 0.756 at tt,
+       0.772 at ss_cold and 0.730 at ff_hot, below the 0.78 budget because the
+       drawn tops carry 136 fF of wiring (see the design notes). Every row
+       that alpha reaches still holds: the noise bench refers the comparator
+       with an alpha from the extracted wiring, and the comparator benches
+       load the comparator with that wiring and apply 3.4 mV, half an LSB at
+       alpha 0.73.
    * - R11
      - Calibration sees only comparator decisions. With a 3.3 mV step, chips
        at 12.8 mV and 10.3 mV of offset read the same decisions at magnitudes
@@ -146,3 +160,65 @@ with the part of the project that will bring it.
        high and then measures the residual, at most 1.60 mV over 20 draws
        at each corner. Run: ``tests/test_trim_search.py`` includes the two
        chips at 12.8 mV and 10.3 mV.
+   * - R12
+     - A coupling c between two tap nets of one subbank credits the later tap,
+       so the DC gain becomes about 1 + 6c/(4C). At 1 fF the +0.45 V input
+       reads 113 against 111 while a formula that gives every tap its whole
+       net capacitance still prints a DC gain of 1.
+     - major
+     - Weights from charge conservation stepped through the real switch
+       schedule with the whole capacitance matrix, in one routine for the
+       array bench and the model. VSSA shields between tap routes. At most
+       0.2 fF between tap nets and a DC gain within 0.5% of 1.
+     - Run: ``tests/test_charge_share.py`` (a three-node matrix that catches
+       an exchange of the earlier and later tap). Run: ``array_taps`` on the
+       extracted array at every corner, largest coupling 0.084 fF and DC
+       gain 0.9964 to 0.9974. Run: ``converter_dc`` on the extracted array at
+       every corner, 0 LSB.
+   * - R13
+     - A calibration frame with the trim off zero gives seven equal decisions
+       whatever CALH does, so a stuck, late or reversed half step passes.
+     - major
+     - Calibration frames at codes 0 and 16, where decisions 5 to 7 must
+       follow the half step one way and then the other, and one frame off
+       zero that shows the trim acts and no group moves.
+     - Run: ``converter_calibration`` at tt on transistors: decisions 5 to 7
+       follow the half step at codes 0 and 16, all seven follow the trim at
+       code 3, the largest bottom-plate move is 0.009 mV, DOUT equals the
+       decisions and DVALID stays low (rows calibration_*). Run: the Icarus
+       testbench checks CALH at every half cycle.
+   * - R14
+     - 1000 draws clocked through the model would take hours in Icarus.
+     - major
+     - The model's own charge equations applied to the recorded switch events
+       with weight vectors as state, one set of equations for both.
+     - Pending with the model. The routine that steps the charge
+       (``model/charge_share.py``) exists and serves ``array_taps``.
+   * - R15
+     - signoff simulates without mismatch, so a sigma taken from an ngspice
+       run of MIM units is zero.
+     - minor
+     - The model bench reads the MIM mismatch parameter from the kit's files.
+     - Pending with the model.
+   * - R16
+     - Comparator noise tips parts near a half-step boundary, and four sign
+       votes can tie 2 to 2.
+     - minor
+     - Tie rule (sign 0), magnitude frames repeated until one value leads by
+       three votes, and the model's share of parts above 2 mV after a noisy
+       search.
+     - Run: ``tests/test_trim_search.py`` covers the vote, the tie rule and
+       the repeat rule in both orders. Pending with the model: the noisy
+       search and the share of parts above 2 mV.
+   * - R17
+     - A subbank's tap nets carried 66 fF of parasitics against 94 fF on H, so
+       the converter realised 0.651 y(n-4) and an in-band tone missed the
+       specified filter's code by 1 LSB while no row saw it.
+     - major
+     - H carries parasitics like for like with twice a subbank's: inside the
+       drawn array H lies on CH's bottom plates wired as eight taps, and
+       outside it H carries eight tap routes and a junction dummy.
+     - Run: ``share_ratio`` on ``alkir_half`` with the extracted array, r
+       within 0.11% of 2/3 at every corner (row share_ratio). Run:
+       ``array_taps`` on the extracted array alone, r 0.6660 to 0.6661 and the
+       1.25 MHz gain -3.719 dB against -3.727 dB.

@@ -9,7 +9,7 @@
 + GN3 GN4 GN5 GN6 SH0 SH1 SH2 SH3 SH4 SH5 SHB0 SHB1
 + SHB2 SHB3 SHB4 SHB5 TK0 TK1 TK2 TK3 TK4 TK5 CN0 CN1
 + CN2 CN3 CN4 CN5 SPL
-+ wdum=3.1 cw_tap=8f cw_top=15f cw_h=20f cw_in=40f
++ wdum=3.1 cw_tap=4f cw_top=5f cw_in=40f
 
 * Tap nets are named by bank and tap (A = MSBa, B = MSBb, L = LSB). Pieces of one
 * tap share a net here. Tap 16 keeps one unit on its own net, and its 2-unit and
@@ -97,7 +97,8 @@ XP1P P1 GP6 VREFP VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XP1M P1 PRKS0 VCM VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width (switch_ron.csv)
 XP1N P1 GN6 VREFN VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width (switch_ron.csv)
 
-* estimated wires at 0.2 fF/um
+* estimated wires at 0.2 fF/um from the array's edge to the switches, whose
+* routes inside the array come from its extraction
 CWA1 A1 VSSA {cw_tap}
 CWA2 A2 VSSA {cw_tap}
 CWA3 A3 VSSA {cw_tap}
@@ -128,14 +129,13 @@ CWTOP2 TOP_B_A VSSA {cw_top}
 CWTOP3 TOP_B_B VSSA {cw_top}
 CWTOP4 TOP_L_C VSSA {cw_top}
 CWTOP5 TOP_L_D VSSA {cw_top}
-CWH H VSSA {cw_h}
 
 * H balance
-* The share ratio is C_H over C_H plus a subbank, parasitics included, so H
-* carries twice the parasitics of one subbank's four tap nets, made of the
-* same kinds: route capacitance at the same estimate and off NMOS junctions.
-* Its own route, share switches and dummies give all but the parts below.
-CHBAL H VSSA {8*cw_tap - cw_h} $ route: eight tap routes less H's own, at 0.2 fF/um
+* The share ratio is C_H over C_H plus a subbank, parasitics included. Inside
+* the drawn array H lies on CH's bottom plates, wired like eight tap nets, so
+* outside it H carries eight tap routes of wire and one junction dummy for the
+* part of its switches that the taps lack.
+CWH H VSSA {8*cw_tap} $ rail joining the 16 H pins to the share switches, laid to eight tap routes
 XHBAL H VSSA H VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ junction dummy as XDUM, 2.0 fF at tt (share_ratio AC run)
 CWIN VIN VSSA {cw_in}
 .ends alkir_half

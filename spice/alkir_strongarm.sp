@@ -8,8 +8,8 @@ MCKP CLKB CLKC VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 MCKN CLKB CLKC VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS width for a balanced edge (394 uA at ss_cold, drive.csv)
 
 * tail and input pair
-MTAIL TAIL CLKB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch in triode, 345 uA while integrating at tt (190 uA ss_cold, 530 uA ff_hot) (431 uA at ss_cold, drive.csv)
-MINP XP CMP_P TAIL VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 21 uA/um gives gm/ID 5.6 at tt, near the gm/ID 6 row of gmid.csv (pfet, l 0.15); width set by offset
+MTAIL TAIL CLKB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch in triode, half the first width: the pair runs at higher gm/ID, so latch offset referred to the input moves less with common mode (trim_search at 0.3 and 0.5 V)
+MINP XP CMP_P TAIL VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ width set by offset; a longer pair gave less common-mode shift but an undecided DEC at ss_cold
 MINN XN CMP_N TAIL VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as MINP (862 uA at ss_cold, drive.csv)
 
 * integration capacitors

@@ -182,11 +182,15 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert "calibration 3: CMP_P - CMP_N before decisions 1 to 7 (mV): 0.000 0.000" in output
 
 
-def test_main_fails_without_data(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def run_main(folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
     monkeypatch.setenv("SIGNOFF_FCLK", str(FCLK))
-    assert calibration_post.main() == 1
+    return calibration_post.main()
+
+
+def test_main_fails_without_data(tmp_path, monkeypatch):
+    assert run_main(tmp_path, monkeypatch) == 1
 
 
 def test_main_fails_on_garbled_data(tmp_path, monkeypatch):
@@ -194,16 +198,10 @@ def test_main_fails_on_garbled_data(tmp_path, monkeypatch):
     with open(tmp_path / "calibration.dat", "a") as handle:
         handle.write("7.7e-07 garbled\n")
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 612.5\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
-    monkeypatch.setenv("SIGNOFF_FCLK", str(FCLK))
-    assert calibration_post.main() == 1
+    assert run_main(tmp_path, monkeypatch) == 1
 
 
 def test_main_fails_without_cpu_time(tmp_path, monkeypatch):
     write_table(make_table(), tmp_path / "calibration.dat")
     (tmp_path / "run.log").write_text("no analysis here\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
-    monkeypatch.setenv("SIGNOFF_FCLK", str(FCLK))
-    assert calibration_post.main() == 1
+    assert run_main(tmp_path, monkeypatch) == 1

@@ -150,3 +150,34 @@ def test_bad_spectrum_fails(tmp_path, text):
 def test_missing_spectrum_fails(tmp_path):
     with pytest.raises(OSError):
         noise.read_spectrum(tmp_path / "absent.txt")
+
+
+def test_extracted_top_wiring_split():
+    print("extracted wiring of the sampled tops, own bottom plates apart")
+    text = "\n".join([
+        ".subckt alkir_cdac_array TOP_A_A TOP_A_B TOP_B_A TOP_B_B TOP_L_C TOP_L_D H HREF",
+        "C1 TOP_A_A BOT_A_A1 2f",
+        "C2 TOP_A_A VSSA 3e-15",
+        "C3 BOT_A_B2 TOP_L_C 1f",
+        "C4 TOP_A_A TOP_A_B 5f",
+        "C5 TOP_B_A VSSA 7f",
+        "C6 BOT_L_D9 TOP_L_D 0.5f",
+        "C7 TOP_A_B BOT_A_A3 0.25f",
+        ".ends alkir_cdac_array",
+        "C8 TOP_A_A 0 9f",
+    ])
+    own, other = noise.top_wiring(text)
+    assert own == pytest.approx(2.5e-15)
+    assert other == pytest.approx(4.25e-15)
+
+
+def test_schematic_array_has_no_top_wiring():
+    assert noise.top_wiring(array_netlist()) == (0.0, 0.0)
+
+
+def test_garbled_top_wiring_fails():
+    text = ".subckt alkir_cdac_array TOP_A_A\nC1 TOP_A_A VSSA three\n.ends"
+    with pytest.raises(noise.MeasurementError):
+        noise.top_wiring(text)
+    with pytest.raises(noise.MeasurementError):
+        noise.top_wiring(".subckt alkir_cdac_array TOP_A_A\nC1 TOP_A_A\n.ends")

@@ -24,10 +24,10 @@ to 2.8 and 4.1.2).
             |   6 x alkir_top_switches: subbank top plate to VCM (track) or to CMP (connect)             |
             +-------------------------------------------------+-----------------------------------------+
                                                               | CMP_P, CMP_N
- TRIM[4:0] --> alkir_strongarm: PMOS StrongARM, SR latch, input reset, sign/magnitude trim + half unit --> DEC
+ TRIM register --> alkir_strongarm: PMOS StrongARM, SR latch, input reset, sign/magnitude trim + half unit --> DEC
  CLK -50-> alkir_clock_buffer --> CLKB (sequencer clock), CLKC (gated comparator clock)
- DEC, CAL --> alkir_sequencer (SystemVerilog) --> 85 x alkir_driver --> switch gates of both halves
-                                            \--> DOUT[6:0], DVALID
+ DEC, CAL, TRIM[4:0] --> alkir_sequencer (SystemVerilog) --> 85 x alkir_driver --> switch gates of both halves
+                                                        \--> DOUT[6:0], DVALID, TRIM register
  VREFP, VCM, VREFN -50-> reference, track and trim switches
 ```
 
@@ -40,14 +40,14 @@ block is transistors and kit capacitors.
 
 | Pin | Direction | Use |
 |---|---|---|
-| VINP, VINN | analog input | differential input at a common mode of 0.4 V, full scale 1.2 Vpp differential |
+| VINP, VINN | analog input | differential input at a common mode of 0.4 V (0.27 V to 0.53 V for the trimmed offset, see Calibration), full scale 1.2 Vpp differential |
 | VREFP, VCM, VREFN | analog input | references of 0.7 V, 0.4 V and 0.1 V |
 | CLK | input | sampling clock, 80 MHz, VDDA swing |
 | RST_N | input | active-low reset, asserted asynchronously. It closes every share and VCM switch, which sets H to VCM and the filter state to zero |
-| CAL | input | calibration request, not used by this version of the sequencer (tie low) |
-| TRIM[4:0] | input | comparator trim, sign (TRIM[4]) and magnitude. Codes 0 and 16 are zero, 15 and 31 the ends |
+| CAL | input | calibration request, sampled at the rising edge that starts the last cycle of a frame and acted on from the next frame boundary (see Calibration) |
+| TRIM[4:0] | input | comparator trim, sign (TRIM[4]) and magnitude, taken into a register at every frame boundary. Codes 0 and 16 are zero, 15 and 31 the ends |
 | DOUT[6:0] | output | code, floor(Vd / 9.375 mV) + 64 clamped to 0 to 127, DOUT[6] first |
-| DVALID | output | low for the first four conversions after reset |
+| DVALID | output | low for the first four conversions after reset, in calibration frames and for four conversions after the last one |
 | VDDA, VSSA | supply | 1.71 V to 1.89 V for the drivers, bootstraps, comparator and clock buffer |
 | VDDD, VSSD | supply | the sequencer |
 
@@ -56,7 +56,50 @@ Taps are sampled at the falling edges of CLK, 16 to a frame, and frame k is
 converted in the next frame. Its code is loaded into DOUT at the falling edge
 of the eighth cycle of that frame, so DOUT changes every 16 clock cycles
 (5 MS/s at 80 MHz), and the latency from the last tap of a frame to its code is
-8 cycles.
+8 cycles. TRIM is taken into its register at each frame boundary (the rising
+edges that start cycles 0 and 16), so a conversion always uses the code that
+was present when it started.
+
+## Calibration
+
+The comparator's offset is trimmed from its own decisions, with the converter
+in place and the inputs left as they are. In a calibration frame nothing is
+sampled: the bottom plates of the subbanks that would convert stay at VCM
+while their tops track VCM, then the tops float and join CMP exactly as in a
+conversion, and the comparator fires at the seven decision instants with no
+DAC move. Decisions 1 to 4 are taken with the trim as loaded, and decisions 5
+to 7 with a further half step (CALH) in the direction of the sign bit. DOUT
+carries the seven decisions, decision 1 on DOUT[6], and DVALID stays low.
+
+You run a calibration as follows:
+
+1. Load TRIM with 16 and hold CAL high from the rising edge that starts the
+   last cycle of a frame. Each frame from the next boundary on is a
+   calibration frame, and its decisions reach DOUT at the falling edge of the
+   eighth cycle of the frame after it.
+2. Take the sign from the majority of decisions 1 to 4 at code 16: three or
+   four ones give sign 0, three or four zeros sign 1. A 2 to 2 tie takes sign
+   0, which is harmless because the magnitude search then ends at 0.
+3. Find the magnitude bit by bit, from 8 down to 1. For each bit, load the
+   trial magnitude less one (with the sign found) and read decisions 5 to 7.
+   Keep the bit when they still agree with the decision at code 16. Repeat a
+   frame until one value leads by three votes. The first magnitude at which
+   the CALH-high decision flips is the code nearest to zero offset.
+4. Load the final code and release CAL. Conversions resume at the next frame
+   boundary, and DVALID rises again after four conversions.
+
+With the results read back before each next trial, one trial takes two frames
+(400 ns at 80 MHz), so the five trials of a noise-free search take about
+2 us, plus four invalid conversions. Repeated frames add 400 ns each.
+
+A noise-free search leaves at most half a step, and the step is 2.9 to
+3.6 mV at the comparator input. The trimmed offset holds 2 mV over 20 draws
+at every corner for comparator common modes of 0.3 V to 0.5 V (rows
+trim_common_mode_low and trim_common_mode_high). The tops carry
+-alpha (Vin,cm - 0.4 V) of an input common-mode shift. Alpha is at most
+0.772 on the extracted array (`converter_dc` at ss_cold), so the trimmed
+offset holds for input common modes within 0.1 V / 0.772 = 0.13 V of 0.4 V,
+that is 0.27 V to 0.53 V.
 
 ## Results
 
@@ -117,18 +160,24 @@ design-review case with its covering run is in `doc/design_review.rst`.
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer for d_cosim, checks the generated array netlist, simulates the converter at typical (`converter_dc`) and writes `build/converter_codes.png` |
-| `make check` | builds everything, runs the tests in `tests/` and the sequencer testbench, runs `signoff run signoff/alkir.toml` whole and prints `signoff/pending` |
+| `make check` | builds everything, runs the tests in `tests/` and the sequencer testbench, runs `array_taps` on the extracted array at every corner, runs `signoff run` on `signoff/alkir.toml` and `signoff/alkir_array.toml` side by side and prints `signoff/pending` |
+| `make layout` | draws the unit array of one half into `build/layout/alkir_cdac_array.gds` and its plot into `doc/alkir_cdac_array_layout.png` |
+| `make array-taps` | extracts the drawn array and prints its filter figures (rejection, DC gain, share ratio, 1.25 MHz gain, tap spread and coupling) at every corner |
 | `make tables` | reruns the gm/ID, drive, switch and leakage sweeps into `tools/tables/` |
 | `make blocks` | runs the block decks of the design review (share, bootstrap stress, tap balance, sequencer in d_cosim) at every corner, and the -0.45 V converter run at ff_hot |
+| `make crossed` | runs each block's shortest bench at the crossed corners of `benches/crossed_corners.toml` (results in `doc/design_notes.rst`) |
 | `make flow` | runs the stock OpenROAD flow of the sequencer and prints its violations and slacks |
 
 `make check` is the test command that CI (`.ci/run`) calls.
 
 The project needs `signoff`, the sign-off tool installed on these machines, as
-well as ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3 with numpy,
-pytest and matplotlib, and the SKY130 kit under `$PDK_ROOT`. `signoff run`
-simulates every bench at the corners of `signoff/alkir.limits.toml` and holds
-each figure to the specification. Its last line is the verdict, and only
+well as ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic, Netgen,
+KLayout, Python 3 with numpy, pytest, matplotlib and gdstk, and the SKY130 kit
+under `$PDK_ROOT`. `signoff run` simulates every bench at the corners of
+`signoff/alkir.limits.toml` and holds each figure to the specification. For
+the drawn array, `signoff/alkir_array.toml` also requires zero DRC errors in
+Magic and KLayout and an LVS match, and every converter bench of
+`signoff/alkir.toml` simulates the array's extraction. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is an
 item of `signoff/pending`, the list of what is not met or not built yet.
 
@@ -140,7 +189,9 @@ item of `signoff/pending`, the list of what is not met or not built yet.
 | `rtl/` | the sequencer, its d_cosim wrapper and its Icarus testbench |
 | `benches/` | ngspice decks, post scripts and command benches |
 | `tools/` | the gm/ID sweep and its tables, the array generator, the code plot |
+| `layout/` | the gdstk script that draws the unit array of one half |
+| `model/` | the charge-conservation weights of the array, which the array bench uses and the model will |
 | `flow/` | the stock OpenROAD flow settings, constraints and run script of the sequencer |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the sequencer |
-| `doc/` | the design review and the design notes |
+| `doc/` | the design review, the design notes and the plots |
