@@ -11,6 +11,9 @@ from pathlib import Path
 # Top-plate wiring per side, the same estimate as the comparator decks
 WIRING_FF = 226
 
+# Repeatability of one draw's offset between runs of a session
+REPEAT_MV = 0.1
+
 DECK = """* ALKIR trim search
 .include {header}
 .include {netlist}
@@ -325,9 +328,10 @@ def main():
         print(f"residual_{label}_mv = {abs(value):.4f}")
 
     # the draw must not have moved during the session
-    resolution = 120.0 / 2 ** 13
-    if bench.decide(16, 0, untrimmed - 2 * resolution) != 1 or \
-            bench.decide(16, 0, untrimmed + 2 * resolution) != 0:
+    # A new draw moves the offset by millivolts, while single decisions of one
+    # draw repeat only to about 0.08 mV, so the check allows 0.1 mV.
+    if bench.decide(16, 0, untrimmed - REPEAT_MV) != 1 or \
+            bench.decide(16, 0, untrimmed + REPEAT_MV) != 0:
         raise SimulationError("the offset at code 16 moved during the session")
     return 0
 

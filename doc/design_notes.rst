@@ -44,7 +44,9 @@ Alpha below its budget on the drawn array
    60 fF. The codes do not move, because the DAC steps are attenuated alike.
    The comparator benches now load the comparator with that wiring (226 fF
    a side) and the delay bench applies 3.4 mV, half an LSB at alpha 0.73, and
-   the noise bench takes the top wiring from the extraction.
+   the noise bench takes the top wiring from the extraction. With that load
+   the trim step at ff_hot is 2.79 mV against its 2.9 mV budget, and the span
+   41.8 mV still meets the 40 mV of ``trim_range``.
 
 Tap 16 heavier than the other taps
    The first tap-16 pieces had a 1 um split switch and switches of half the
@@ -160,6 +162,14 @@ Trimmed offset moved with common mode
       ss_cold takes 1.33 ns against 0.96 ns, and its noise at 85 C is 0.48 mV
       at tt (schematic, 20 fixed-seed draws per corner, before the drawn
       array went in).
+
+Offset check tripped within one draw
+   ``trim_search`` ends by checking that the offset at code 16 still sits
+   within 0.03 mV of where it was found, to catch a mismatch drawn again.
+   With the 226 fF top load and the halved tail, one draw at ff_hot (seed 16)
+   failed that check. Single decisions repeat only to about 0.08 mV (see
+   "Simulator error in single decisions"), while a new draw moves the offset
+   by millivolts, so the check now allows 0.1 mV.
 
 Metastable operating point
    The DC operating point leaves the SR latch metastable (24 uA through it at
@@ -294,6 +304,12 @@ three crossings, while the figures those budgets protect held.
      - 0.039
      - 0.01
      - 0.657
+
+The whole converter was also run at the crossings, on the extracted array
+with the halved tail: ``converter_dc`` at sf, 1.71 V, -20 C read 0 LSB at
+80 MHz and at 120 MHz (alpha 0.758, 696 s of CPU). Before the array was
+drawn, the same bench read 0 LSB at fs, 1.71 V, 85 C and at ss, 1.71 V,
+85 C with res and cap high, at 80 and 120 MHz.
 
 Boost below its budget with small capacitors
    At ss, 1.71 V, -20 C with cap low, the boosted gate falls to 1.422 V

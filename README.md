@@ -103,54 +103,78 @@ that is 0.27 V to 0.53 V.
 
 ## Results
 
-Every figure below comes from the schematic: the blocks of `spice/` with
-junction areas and estimated wire loads, no layout. They are the figures of
-one run of `make check` (`.ci/run` on a clean clone, `signoff run
-signoff/alkir.toml`, report in `build/signoff/alkir/`), which ended in
-`SIGNOFF OPEN` because the model rows are not built yet. The noise figure is
-an estimate from `.noise` of the comparator in its integration state plus
-kT/C, because ngspice has no periodic noise analysis.
+The unit array of each half is drawn (`layout/alkir_cdac_array.py`), and
+every converter, share and noise bench simulates its extraction, with the
+other blocks of `spice/` as schematics with junction areas and estimated wire
+loads from the array's edge to the switches. The comparator benches model the
+top plates with the extracted wiring of the converting tops. Each figure
+below names the bench whose run made it; they are single runs of `signoff sim
+signoff/alkir.toml BENCH --corner CORNER` on the state described here, and
+`make check` repeats them all (see CI below). The noise figure is an estimate
+from `.noise` of the comparator in its integration state plus kT/C, because
+ngspice has no periodic noise analysis.
 
-| Row | Bench | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| dc_code_tt, dc_code: code error at +0.45 V, conversions 5 to 8 | converter_dc | at most 1 LSB | 0 | 0 | 0 |
-| tone_10mhz: distance from the ideal filter's codes | converter_tone | at most 2 LSB | 0 | 0 | 0 |
-| comparator_delay: decision with 3.6 mV of overdrive | comparator_delay | at most 2.5 ns at ss_cold | | 0.955 ns | |
-| offset_after_trim: worst of 20 mismatch draws | trim_search | at most 2 mV | 1.59 mV | 1.57 mV | 1.60 mV |
-| offset_before_trim: largest of 20 draws (reported) | trim_search | none | 21.2 mV | 21.6 mV | 21.0 mV |
-| trim_range: smaller span from code 16 | trim_range | at least 40 mV | 48.9 mV | 51.5 mV | 46.0 mV |
-| input_noise at 85 C (estimate) | noise | at most 1.2 mV rms | 0.540 mV | 0.434 mV | 0.747 mV |
-| analog_power at 80 MHz | converter_dc | at most 600 uW at tt | 78.6 uW | | |
-| conversion_120mhz (stretch) | converter_dc | at most 1 LSB at tt | 0 | | |
-| logic_reset: unknown outputs after reset | logic_reset (Icarus) | 0 | 0 | | |
-| flow_routing: violations after detailed routing | flow | 0 | 0 | | |
-| flow setup and hold slack, slow corner | flow | at least 0 | 0.712 ns, 0.602 ns | | |
-| flow setup and hold slack, fast corner | flow | at least 0 | 2.349 ns, 0.174 ns | | |
-| rejection_yield, model_agreement, logic_bench, model_sndr | model, agreement | | not built | | |
+| Row | Bench | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|---|
+| dc_code_tt, dc_code: code error at +0.45 V, conversions 5 to 8 | converter_dc | at most 1 LSB | 0 | 0 | 0 | extracted array |
+| tone_10mhz: distance from the ideal filter's codes | converter_tone | at most 2 LSB | 0 | 0 | 0 | extracted array |
+| comparator_delay: decision with 3.4 mV of overdrive | comparator_delay | at most 2.5 ns at ss_cold | | 1.333 ns | | schematic, extracted top load |
+| offset_after_trim: worst of 20 mismatch draws | trim_search | at most 2 mV | 1.398 mV | 1.633 mV | 1.180 mV | schematic, extracted top load |
+| offset_before_trim: largest of 20 draws (reported) | trim_search | none | 21.2 mV | 21.6 mV | 20.7 mV | schematic, extracted top load |
+| trim_common_mode_low, trim_common_mode_high: the same at 0.3 V and 0.5 V | trim_search | at most 2 mV | 1.764, 1.178 mV | 1.928, 1.857 mV | 1.588, 1.482 mV | schematic, extracted top load |
+| trim_range: smaller span from code 16 | trim_range | at least 40 mV | 45.0 mV | 48.0 mV | 41.8 mV | schematic, extracted top load |
+| input_noise at 85 C (estimate) | noise | at most 1.2 mV rms | 0.513 mV | 0.418 mV | 0.668 mV | extracted array |
+| analog_power at 80 MHz | converter_dc | at most 600 uW at tt | 78.2 uW | | | extracted array |
+| conversion_120mhz (stretch) | converter_dc | at most 1 LSB at tt | 0 | | | extracted array |
+| share_ratio: worst subbank, 100 abs(r/(2/3) - 1) | share_ratio | at most 1% | 0.080% | 0.107% | 0.046% | extracted array |
+| calibration_*: frames at codes 0, 16 and 3 | converter_calibration | see `signoff/alkir.toml` | all met | | | extracted array |
+| array_rejection: worst band, array alone | array_taps | at least 30 dB | 35.79 dB | 35.80 dB | 35.79 dB | extracted array |
+| logic_reset: unknown outputs after reset | logic_reset (Icarus) | 0 | 0 | | | RTL |
+| flow_routing: violations after detailed routing | flow | 0 | 0 | | | stock flow |
+| flow setup and hold slack, slow corner | flow | at least 0 | 0.674 ns, 0.613 ns | | | stock flow |
+| flow setup and hold slack, fast corner | flow | at least 0 | 2.152 ns, 0.169 ns | | | stock flow |
+| rejection_yield, model_agreement, logic_bench, model_sndr | model, agreement | | not built | | | |
 
+The drawn array is clean in Magic's and KLayout's DRC and matches its
+netlist in netgen's LVS (`signoff run signoff/alkir_array.toml`). The
+array_rejection row is held by `make array-taps` in place of `signoff run`,
+which refuses a capacitance-only deck with no supply (see `signoff/pending`).
 The same runs print these figures beside the rows:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| top-plate attenuation alpha (converter_dc) | 0.811 | 0.822 | 0.789 |
-| reference power (converter_dc) | 0.74 uW | 0.86 uW | 0.64 uW |
-| analog power (converter_dc) | 78.6 uW | 69.8 uW | 105.8 uW |
-| trim step, smallest to largest (trim_range) | 3.25 to 3.28 mV | 3.42 to 3.45 mV | 3.07 to 3.08 mV |
-| offset at code 16 with no mismatch (trim_range) | 0.005 mV | 0.005 mV | 0.034 mV |
-| residual after trim at 0.3 V and 0.5 V common mode (trim_search) | 2.61, 1.99 mV | 1.98, 1.75 mV | 2.97, 2.16 mV |
-| CPU time of one converter_dc run | 473 s | 483 s | 467 s |
-| CPU time of one converter_tone run | 476 s | 465 s | 455 s |
+| top-plate attenuation alpha (converter_dc) | 0.756 | 0.772 | 0.730 |
+| reference power (converter_dc) | 1.68 uW | 1.80 uW | 1.58 uW |
+| analog power (converter_dc) | 78.2 uW | 69.5 uW | 105.3 uW |
+| trim step, smallest to largest (trim_range) | 2.99 to 3.01 mV | 3.19 to 3.21 mV | 2.79 mV |
+| DC gain of the array alone (array_taps) | 0.9970 | 0.9974 | 0.9964 |
+| share ratio of the array alone (array_taps) | 0.6661 | 0.6661 | 0.6660 |
+| 1.25 MHz gain of the array alone, -3.727 dB specified (array_taps) | -3.719 dB | -3.720 dB | -3.719 dB |
+| tap-net spread and largest coupling between tap nets (array_taps) | 0.37 fF, 0.084 fF | 0.37 fF, 0.084 fF | 0.37 fF, 0.084 fF |
+| CPU time of one converter_dc run | 770 s | 785 s | 753 s |
 
-A whole-converter run (reset and 136 clock cycles) took 8.1 minutes of one
-core at ss_cold, against a budget of 12 minutes, with the other runs of
-`signoff run` sharing the machine. The whole `.ci/run` took 17 minutes
-17 seconds on 8 cores, against 30 minutes.
+Alpha sits below its 0.78 budget because the drawn tops carry 136 fF of
+wiring. The codes do not move with alpha, and every row that it reaches
+holds. The CPU times are of a 2.0 GHz core with about ten other runs on the
+machine; device bypass (`benches/converter_record.inc`) took a quarter off
+them, and the run at ss_cold is still over its 12-minute budget.
 
 ![Codes of converter_dc at tt and the SAR search of conversion 5](doc/converter_codes_tt.png)
 
 `doc/converter_codes_tt.png` is drawn by `tools/plot_codes.py` from the
-`converter_dc` run at tt (`signoff sim signoff/alkir.toml converter_dc
---corner tt`), the run that `make` repeats.
+`converter_dc` run at tt on the extracted array (`signoff sim
+signoff/alkir.toml converter_dc --corner tt`), the run that `make` repeats.
+
+![The unit array of one half](doc/alkir_cdac_array_layout.png)
+
+`doc/alkir_cdac_array_layout.png` is drawn by `layout/alkir_cdac_array.py`
+from the layout it writes (`make layout`). The 128 units sit in 4 rows of 32
+columns inside a ring of dummies, 256.9 um by 111.2 um. Every tap, subbank
+and CH is placed in common centroid about the centre, and every tap has two
+edge and two inner units. Bottom plates leave on met2 lanes toward the
+switches (south), with VSSA shields between routes, and the tops join on met4
+and met5 toward the comparator (north). H lies on CH's bottom plates, wired
+like eight taps, so its parasitics are twice a subbank's by construction.
 
 What is not met or not built yet is listed in `signoff/pending`, and each
 design-review case with its covering run is in `doc/design_review.rst`.
