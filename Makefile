@@ -29,10 +29,12 @@ layout:
 # the array_rejection row of signoff run, which refuses a deck with no supply.
 # One corner a run: over several corners signoff sim refuses the deck as
 # signoff run does.
-array-taps: layout
-	for corner in tt ss_cold ff_hot; do \
+ARRAY_TAPS = for corner in tt ss_cold ff_hot; do \
 	    $(SIGNOFF) sim $(ARRAY_CONFIG) array_taps --corner $$corner --out build/array_taps_$$corner || exit 1; \
 	done
+
+array-taps: layout
+	$(ARRAY_TAPS)
 
 converter: rtl layout
 	$(SIGNOFF) sim $(CONFIG) converter_dc --corner $(CORNER)
@@ -78,19 +80,21 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# Run both configurations side by side, print their reports and the open
-# items whatever the verdicts, then fail if either failed
+# Run both configurations and the array's filter bench side by side, print
+# their reports and the open items whatever the verdicts, then fail if any
+# of them failed
 signoff: rtl layout
 	@mkdir -p build
-	@$(SIGNOFF) run $(ARRAY_CONFIG) > build/signoff_array.log 2>&1 & array=$$!; \
+	@($(ARRAY_TAPS)) > build/array_taps.log 2>&1 & taps=$$!; \
+	$(SIGNOFF) run $(ARRAY_CONFIG) > build/signoff_array.log 2>&1 & array=$$!; \
 	$(SIGNOFF) run $(CONFIG) > build/signoff_converter.log 2>&1; converter=$$?; \
-	wait $$array; array_status=$$?; \
-	cat build/signoff_array.log build/signoff_converter.log; \
+	wait $$array; array_status=$$?; wait $$taps; taps_status=$$?; \
+	cat build/array_taps.log build/signoff_array.log build/signoff_converter.log; \
 	$(MAKE) --no-print-directory pending; \
-	echo "signoff exit codes: $(ARRAY_CONFIG) $$array_status, $(CONFIG) $$converter"; \
-	test $$array_status -eq 0 && test $$converter -eq 0
+	echo "exit codes: array-taps $$taps_status, $(ARRAY_CONFIG) $$array_status, $(CONFIG) $$converter"; \
+	test $$taps_status -eq 0 && test $$array_status -eq 0 && test $$converter -eq 0
 
-check: test array-taps signoff
+check: test signoff
 
 clean:
 	rm -rf build

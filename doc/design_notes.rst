@@ -28,7 +28,9 @@ Whole-converter run still over 12 minutes
    as they were, cut the load time to 71 s, and the whole run to 753 s, with
    the same codes and y, alpha 0.8217 against 0.8215 and power 69.81 uW
    against 69.78 uW. Dropping the unused complement inverter of 79 drivers
-   saved another 3% only and was not done.
+   saved another 3% only and was not done. In the CI run that followed, on the
+   extracted array, the runs at ss_cold took 702 s (``converter_dc``) and
+   719 s (``converter_tone``), inside the budget with little to spare.
 
 Share ratio below 2/3
    H carried 94 fF of parasitics against 66 fF on a subbank's four tap nets,

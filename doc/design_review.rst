@@ -128,10 +128,9 @@ with the part of the project that will bring it.
        core at ss_cold, and planted faults only on short benches.
      - Run: every whole-converter bench prints its CPU time. Device bypass
        took a ``converter_dc`` run at ss_cold from 989 s to 753 s of CPU on a
-       2.0 GHz core, and 785 s with the extracted array and other runs
-       beside it, still over the 720 s budget on that core
-       (``converter_run_time`` in ``signoff/pending``). The README records the
-       CI run and its CPU time.
+       2.0 GHz core. In CI on the extracted array the runs at ss_cold took
+       702 s and 719 s against 720 s. The README records the CI run, its
+       wall time and its CPU time.
    * - R10
      - The attenuation budget (alpha at least 0.85) contradicted its own
        parasitic bound, which gives 0.82 at cap low.

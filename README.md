@@ -151,13 +151,14 @@ The same runs print these figures beside the rows:
 | share ratio of the array alone (array_taps) | 0.6661 | 0.6661 | 0.6660 |
 | 1.25 MHz gain of the array alone, -3.727 dB specified (array_taps) | -3.719 dB | -3.720 dB | -3.719 dB |
 | tap-net spread and largest coupling between tap nets (array_taps) | 0.37 fF, 0.084 fF | 0.37 fF, 0.084 fF | 0.37 fF, 0.084 fF |
-| CPU time of one converter_dc run | 770 s | 785 s | 753 s |
+| CPU time of one converter_dc run (CI) | 697 s | 702 s | 652 s |
+| CPU time of one converter_tone run (CI) | 686 s | 719 s | 676 s |
 
 Alpha sits below its 0.78 budget because the drawn tops carry 136 fF of
 wiring. The codes do not move with alpha, and every row that it reaches
-holds. The CPU times are of a 2.0 GHz core with about ten other runs on the
-machine; device bypass (`benches/converter_record.inc`) took a quarter off
-them, and the run at ss_cold is still over its 12-minute budget.
+holds. The CPU times are of a 2.0 GHz core in the CI run below. Device bypass
+(`benches/converter_record.inc`) took a quarter off them, which brings the
+runs at ss_cold just inside their 12-minute budget.
 
 ![Codes of converter_dc at tt and the SAR search of conversion 5](doc/converter_codes_tt.png)
 
