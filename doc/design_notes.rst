@@ -30,7 +30,10 @@ Whole-converter run still over 12 minutes
    against 69.78 uW. Dropping the unused complement inverter of 79 drivers
    saved another 3% only and was not done. In the CI run that followed, on the
    extracted array, the runs at ss_cold took 702 s (``converter_dc``) and
-   719 s (``converter_tone``), inside the budget with little to spare.
+   719 s (``converter_tone``), inside the budget with little to spare. In the
+   next CI run on the same machine they took 859 s and 859 s, because the CPU
+   time of one run grows with the load beside it, so the budget is still
+   missed (``converter_run_time`` in ``signoff/pending``).
 
 Share ratio below 2/3
    H carried 94 fF of parasitics against 66 fF on a subbank's four tap nets,

@@ -129,8 +129,11 @@ with the part of the project that will bring it.
      - Run: every whole-converter bench prints its CPU time. Device bypass
        took a ``converter_dc`` run at ss_cold from 989 s to 753 s of CPU on a
        2.0 GHz core. In CI on the extracted array the runs at ss_cold took
-       702 s and 719 s against 720 s. The README records the CI run, its
-       wall time and its CPU time.
+       702 s and 719 s against 720 s, and 859 s in the next CI run on the
+       same machine. CI took 32 min 22 s and 37 min 56 s against 30 minutes.
+       Both misses are in ``signoff/pending`` (``converter_run_time``,
+       ``ci_time``). The README records the CI run, its wall time and its CPU
+       time.
    * - R10
      - The attenuation budget (alpha at least 0.85) contradicted its own
        parasitic bound, which gives 0.82 at cap low.

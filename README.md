@@ -151,14 +151,15 @@ The same runs print these figures beside the rows:
 | share ratio of the array alone (array_taps) | 0.6661 | 0.6661 | 0.6660 |
 | 1.25 MHz gain of the array alone, -3.727 dB specified (array_taps) | -3.719 dB | -3.720 dB | -3.719 dB |
 | tap-net spread and largest coupling between tap nets (array_taps) | 0.37 fF, 0.084 fF | 0.37 fF, 0.084 fF | 0.37 fF, 0.084 fF |
-| CPU time of one converter_dc run (CI) | 697 s | 702 s | 652 s |
-| CPU time of one converter_tone run (CI) | 686 s | 719 s | 676 s |
+| CPU time of one converter_dc run (two CI runs) | 697 s, 856 s | 702 s, 859 s | 652 s, 818 s |
+| CPU time of one converter_tone run (two CI runs) | 686 s, 850 s | 719 s, 859 s | 676 s, 829 s |
 
 Alpha sits below its 0.78 budget because the drawn tops carry 136 fF of
 wiring. The codes do not move with alpha, and every row that it reaches
-holds. The CPU times are of a 2.0 GHz core in the CI run below. Device bypass
-(`benches/converter_record.inc`) took a quarter off them, which brings the
-runs at ss_cold just inside their 12-minute budget.
+holds. The CPU times are of a 2.0 GHz core in the two CI runs described
+under CI. Device bypass (`benches/converter_record.inc`) took a quarter off
+them, but the CPU time of one run grows with the load beside it, and the run
+at ss_cold is only inside its 12-minute budget on a lightly loaded machine.
 
 ![Codes of converter_dc at tt and the SAR search of conversion 5](doc/converter_codes_tt.png)
 
@@ -179,6 +180,19 @@ like eight taps, so its parasitics are twice a subbank's by construction.
 
 What is not met or not built yet is listed in `signoff/pending`, and each
 design-review case with its covering run is in `doc/design_review.rst`.
+
+## CI
+
+`.ci/run` on a clean clone with an empty HOME, on 8 cores of a 2.0 GHz Xeon,
+ended green in 37 minutes 56 seconds, against an aim of 30 minutes, and its
+processes spent 210 minutes of user and 2.6 minutes of system CPU time, which
+2 cores would give in 107 minutes. `signoff run signoff/alkir.toml` ended in
+`SIGNOFF OPEN` (24 of 27 spec items passed, and the three open ones need the
+model) and `signoff run signoff/alkir_array.toml` in `SIGNOFF OPEN`
+(array_rejection is held by `make array-taps`, 35.79 dB). The spec check of
+`signoff/alkir.toml` took 32 minutes, and the planted trim fault then reruns
+`trim_range` for 5 more. An earlier run of
+the same benches took 32 minutes 22 seconds.
 
 ## Use
 
