@@ -271,7 +271,8 @@ def main():
     print(f"noise at {os.environ['SIGNOFF_CORNER']}, {temperature:g} C")
 
     # capacitors of the netlist
-    cells = parse_capacitors(Path(netlist).read_text())
+    netlist_text = Path(netlist).read_text()
+    cells = parse_capacitors(netlist_text)
     sampled, trim = sampled_sizes(cells), trim_sizes(cells)
     sizes = sorted(set(sampled) | set(trim))
     capacitor_lines = "\n".join(
@@ -291,7 +292,7 @@ def main():
     names = ["cin_f", "t_int_s", "vx_trip_v"] + [f"cap{i}_f" for i in range(len(sizes))]
     values = parse_values(text, names)
     unit = {size: values[f"cap{i}_f"] for i, size in enumerate(sizes)}
-    own_f, other_f = top_wiring(Path(netlist).read_text())
+    own_f, other_f = top_wiring(netlist_text)
     sampled_f = sum(count * unit[size] for size, count in sampled.items()) + own_f
     trim_f = sum(count * unit[size] for size, count in trim.items())
     total_f = sampled_f + values["cin_f"] + WIRING_FF * 1e-15 + other_f

@@ -215,20 +215,16 @@ module alkir_sequencer_tb;
         step = n - start;
         msb  = (start % 32 == 16) ? 0 : 1;
         if (calibrates(start / 16 - 1)) begin
-            calibration_edge(step);
+            calibration_edge(step, msb);
             return;
         end
         if (step == 0) begin
-            want_cmprst = 1'b0;
-            want_cmp_en = 1'b1;
-            want_split  = 1'b0;
-            want_conn   = (msb == 0) ? 6'b110011 : 6'b111100;
+            open_window(msb);
             for (int j = 0; j < 8; j++) begin
                 want_park[8 * msb + j] = 1'b1;
                 want_park[16 + j]      = 1'b1;
             end
             want_park_s = 2'b11;
-            conversion++;
         end else if (step <= 6) begin
             code[7 - step] = dec;
             case (step)
@@ -246,7 +242,6 @@ module alkir_sequencer_tb;
             want_dout   = code;
             want_dvalid = valid_count >= 4;
             valid_count++;
-            want_conn   = '0;
             want_up     = '0;
             want_dn     = '0;
             for (int j = 0; j < 8; j++) begin
@@ -254,23 +249,15 @@ module alkir_sequencer_tb;
                 want_park[16 + j]      = 1'b1;
             end
             want_park_s = 2'b11;
-            want_track  = want_track | ((msb == 0) ? 6'b110011 : 6'b111100);
-            want_split  = 1'b1;
-            want_cmprst = 1'b1;
-            want_cmp_en = 1'b0;
-            start = -1;
+            close_window(msb);
         end
     endtask
 
     // Falling edge of a calibration conversion: the bus runs as in a
     // conversion, but no group moves and CALH rises after decision 4
-    task automatic calibration_edge(int step);
+    task automatic calibration_edge(int step, int msb);
         if (step == 0) begin
-            want_cmprst = 1'b0;
-            want_cmp_en = 1'b1;
-            want_split  = 1'b0;
-            want_conn   = (start % 32 == 16) ? 6'b110011 : 6'b111100;
-            conversion++;
+            open_window(msb);
         end else if (step <= 6) begin
             code[7 - step] = dec;
             if (step == 4)
@@ -281,13 +268,27 @@ module alkir_sequencer_tb;
             want_dvalid = 1'b0;
             valid_count = 0;
             want_calh   = 1'b0;
-            want_conn   = '0;
-            want_track  = want_track | ((start % 32 == 16) ? 6'b110011 : 6'b111100);
-            want_split  = 1'b1;
-            want_cmprst = 1'b1;
-            want_cmp_en = 1'b0;
-            start = -1;
+            close_window(msb);
         end
+    endtask
+
+    // Join the converting tops to CMP and release the comparator
+    task automatic open_window(int msb);
+        want_cmprst = 1'b0;
+        want_cmp_en = 1'b1;
+        want_split  = 1'b0;
+        want_conn   = (msb == 0) ? 6'b110011 : 6'b111100;
+        conversion++;
+    endtask
+
+    // Part the tops, track VCM again and reset the comparator
+    task automatic close_window(int msb);
+        want_conn   = '0;
+        want_track  = want_track | ((msb == 0) ? 6'b110011 : 6'b111100);
+        want_split  = 1'b1;
+        want_cmprst = 1'b1;
+        want_cmp_en = 1'b0;
+        start = -1;
     endtask
 
     // Ideal comparator: dec is 1 while the held input is at or above the DAC
