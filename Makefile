@@ -7,7 +7,7 @@ ARRAY_CONFIG := signoff/alkir_array.toml
 CORNER ?= tt
 SIM_DIR = build/signoff/alkir.sim.$(1)/spec/$(1)/$(2)
 
-.PHONY: all rtl array layout array-taps check test signoff pending converter plots tables blocks crossed flow clean
+.PHONY: all rtl array layout array-taps check test signoff pending converter model agreement top-plate plots datasheet tables blocks crossed flow clean
 
 all: rtl array layout converter plots
 
@@ -39,8 +39,44 @@ array-taps: layout
 converter: rtl layout
 	$(SIGNOFF) sim $(CONFIG) converter_dc --corner $(CORNER)
 
+# Real-number model at one corner: parameters from block simulations, the
+# draw loop over 1000 mismatch draws, the full-scale tone and the noisy trim
+# search
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model_$(CORNER)
+
+# Transistors against the model on one 1.25 MHz tone
+agreement: rtl layout
+	$(SIGNOFF) sim $(CONFIG) agreement --corner $(CORNER) --out build/agreement_$(CORNER)
+
+# The top plates at the first decision on a 20.3 MHz tone, transistors against
+# the model, at tt
+top-plate: rtl layout
+	$(SIGNOFF) sim $(CONFIG) top_plate --corner tt --out build/top_plate_tt
+
 plots:
 	$(PYTHON) tools/plot_codes.py $(call SIM_DIR,converter_dc,$(CORNER))/converter.dat build/converter_codes.png
+
+# Datasheet: the runs behind its plots and power table, then the plots and
+# the generated sections of doc/datasheet.md. The model and agreement runs go
+# two at a time. converter_dc runs alone because it simulates 80 and 120 MHz
+# side by side. The array's own row comes from array-taps. DATASHEET_VALUES
+# adds run folders (those of a sign-off run, say) to the table of rows.
+DATASHEET_DIR := build/datasheet
+DATASHEET_RUNS := model:tt agreement:tt agreement:ss_cold agreement:ff_hot
+DATASHEET_VALUES ?=
+
+datasheet: rtl layout array-taps
+	@mkdir -p $(DATASHEET_DIR)
+	@printf '%s\n' $(subst :, ,$(DATASHEET_RUNS)) | paste -d ' ' - - | xargs -P 2 -L 1 sh -c \
+	    '$(SIGNOFF) sim $(CONFIG) $$0 --corner $$1 --out $(DATASHEET_DIR)/$${0}_$$1 \
+	    > $(DATASHEET_DIR)/$${0}_$$1.log 2>&1; status=$$?; echo "$$0 $$1 exit $$status"; exit $$status'
+	$(SIGNOFF) sim $(CONFIG) converter_dc --corner tt --out $(DATASHEET_DIR)/converter_dc_tt \
+	    > $(DATASHEET_DIR)/converter_dc_tt.log 2>&1
+	$(PYTHON) tools/datasheet.py --model $(DATASHEET_DIR)/model_tt \
+	    --agreement $(DATASHEET_DIR)/agreement_tt $(DATASHEET_DIR)/agreement_ss_cold $(DATASHEET_DIR)/agreement_ff_hot \
+	    --converter $(DATASHEET_DIR)/converter_dc_tt \
+	    --values build/array_taps_tt build/array_taps_ss_cold build/array_taps_ff_hot $(DATASHEET_VALUES)
 
 tables:
 	$(PYTHON) tools/gmid_sweep.py

@@ -370,6 +370,56 @@ Notch at a neck
    A 0.03 um met4 notch between a neck and its pad failed m4.2 in both DRC
    decks. The neck now runs up to the pad.
 
+Model
+-----
+
+Text between conversions in a parameter name
+   ``$sscanf`` with literal text between two ``%d`` (``c_%d_%d_ff``) returned
+   127 and 0 in Icarus for every name. The model builds each expected name with
+   ``$sformatf`` and compares the whole name it reads.
+
+Loops unrolled into hundreds of megabytes
+   Verilator unrolled the loops over nets and weight columns of the charge
+   step into 230 MB source files that the compiler could not finish. The model
+   bench compiles with ``--unroll-count 1 --unroll-stmts 1``, and the whole
+   build is 4.4 MB of C++.
+
+Waits on hierarchical expressions
+   Verilator 5.046 wrote C++ that did not compile for ``wait`` on an
+   expression of the sequencer's registers. The testbenches step clock edges
+   in a loop until the condition holds.
+
+Input gate one cycle late
+   The check of the draw loop against the clocked model opened its gated tone
+   at the rising edge after the first cycle of the superframe, so the clocked
+   model took one sample that the draw loop did not. The IIR outputs differed
+   by 10%. The gate now opens at the rising edge that starts the superframe,
+   and with an ideal array the two agree to 1e-16 V.
+
+Tracking group moved by the input
+   On the extracted matrix the two still differed by 10 to 40 uV. Tap 16 and
+   its two pieces track the input as one group through the split switches,
+   and the charge of each member was taken with the other members at the
+   input of the last event. Every member of the tracking group now takes the
+   input of the instant, which leaves 0.3 uV of second-order coupling between
+   the continuously tracking input of the clocked model and the held samples
+   of the draw loop. The bench fails above 10 uV.
+
+Tap 16 light with the split switches open
+   The matrix of the half, taken with every switch open, gave tap 16 135.2 fF
+   against 136.7 to 137.0 fF for the other taps at tt, a spread of 1.78 fF.
+   The closed split switches add 1.45 fF of channel to tap 16 while it samples
+   and shares. The parameter run measures tap 16 with its pieces with the
+   split switches open and closed, and the model adds the difference while
+   SPLIT is high.
+
+Trim search in the parameter run
+   Reusing ``trim_range``'s sweep of all 32 codes took 250 s of the 314 s of
+   CPU of the parameter run. The model takes the trim as ratio-defined, so the
+   parameter run searches only codes 0, 15, 16 and 31 and the two CALH-high
+   cases on the same circuit, and ``trim_range`` still holds every code to its
+   span and steps.
+
 Sequencer calibration
 ---------------------
 

@@ -34,8 +34,11 @@ with the part of the project that will bring it.
        6.41 kOhm um for a 1 um NMOS at 0.7 V). Run: ``switch_share`` at
        ss_cold and ff_hot, at least 99.996% complete and at most 0.055 LSB
        injected. Run: ``converter_dc`` at +0.45 V and
-       ``converter_dc_negative`` at -0.45 V at ff_hot, both 0 LSB. Pending
-       with the model: the agreement bench at ss_cold.
+       ``converter_dc_negative`` at -0.45 V at ff_hot, both 0 LSB. Run:
+       ``agreement`` at tt, ss_cold and ff_hot on the extracted array: the
+       transistor converter and the model give the same codes on the
+       1.25 MHz tone (-3.865 dB from the sine fit of conversions 5 to 8), so
+       gain_error_db is 0 at every corner.
    * - R2
      - A trim capacitor on an integration node steps by an amount that follows
        the input pair's ID/gm, which changes by 1.4 to 2.3 times over corners.
@@ -72,9 +75,16 @@ with the part of the project that will bring it.
      - Run: ``tap_balance`` reads the 24 tap nets of one half on transistors,
        0.08 fF apart at most (ss_cold). Run: ``array_taps`` reads the
        extracted array's tap nets 0.37 fF apart and its rejection at 35.79 dB
-       at worst. Pending with the model: the nominal rejection from the whole
-       half's capacitances, and the 20.3 MHz transistor run against the
-       model's y.
+       at worst. Run: ``model`` takes the matrix of the whole half (extracted
+       array, switches and wires) and prints the tap nets 0.332, 0.422 and
+       0.327 fF apart, tap 16 with its closed split switches, and a nominal
+       rejection of 35.79, 35.78 and 35.80 dB at tt, ss_cold and ff_hot.
+       Run: ``top_plate`` (``make top-plate``, outside CI) puts a 20.3 MHz
+       tone of 0.3 V peak on the transistor converter and on the model. At the
+       first decisions of conversions 5 to 8 their top plates differ by
+       0.197 mV at most at tt and 0.257 mV at ss_cold (5.4% and 7.0% of the
+       largest transistor value, 3.66 mV), while both depart from the ideal
+       filter's -alpha y by up to 0.43 mV. Not run at ff_hot.
    * - R5
      - +0.45 V is exactly 48 LSB and the ideal filter from reset gives 47.97 to
        47.9998 LSB, so a perfect converter reads 111 against 112 from a naive
@@ -94,8 +104,10 @@ with the part of the project that will bring it.
        of its cycle. Decision 7 sets bit 0 and moves nothing.
      - Run: the Icarus testbench of the sequencer holds 47.97 LSB and reads
        code 111 with groups 1 to 6 moving in order. Run: ``converter_dc``.
-       Pending with the model: the same case in the logic bench around the
-       model.
+       Run: ``logic_bench`` holds the same case with the sequencer around the
+       model (code 111 at 47.971 to 48.000 LSB, groups in order, 961 checks),
+       and the planted fault ``sar_decision2_moves_msb`` (this literal
+       reading) fails it with code 119.
    * - R7
      - Calibration had no pin, and as described the DAC kept moving while the
        comparator was being trimmed, so the product's calibration path was
@@ -176,7 +188,13 @@ with the part of the project that will bring it.
        an exchange of the earlier and later tap). Run: ``array_taps`` on the
        extracted array at every corner, largest coupling 0.084 fF and DC
        gain 0.9964 to 0.9974. Run: ``converter_dc`` on the extracted array at
-       every corner, 0 LSB.
+       every corner, 0 LSB. The charge equations exist twice: the array bench
+       steps ``model/charge_share.py`` (Python) through a copy of the
+       sequencer's schedule, and the model steps its own equations
+       (``model/alkir_adc.sv``) through the sequencer's recorded events. Not
+       one routine, as the fix asked, so ``model`` runs both on the same
+       half matrix and prints both nominal rejections: 35.789 and 35.790 dB at
+       tt, 35.779 and 35.780 dB at ss_cold, 35.803 and 35.803 dB at ff_hot.
    * - R13
      - A calibration frame with the trim off zero gives seven equal decisions
        whatever CALH does, so a stuck, late or reversed half step passes.
@@ -194,14 +212,23 @@ with the part of the project that will bring it.
      - major
      - The model's own charge equations applied to the recorded switch events
        with weight vectors as state, one set of equations for both.
-     - Pending with the model. The routine that steps the charge
-       (``model/charge_share.py``) exists and serves ``array_taps``.
+     - Run: ``model`` at every corner. One set of equations
+       (``model/alkir_adc.sv``) serves the clocked model and the draw loop,
+       which holds each voltage as 32 weight columns and replays the events
+       recorded from the sequencer RTL. The draw loop agrees with the clocked
+       model within 0.33 uV on the nominal part and two draws (the bench
+       fails above 10 uV), and 1000 draws take 96 to 101 s of CPU on a
+       2.0 GHz core, compiled by Verilator. The whole bench takes 226 to
+       317 s with its block simulations.
    * - R15
      - signoff simulates without mismatch, so a sigma taken from an ngspice
        run of MIM units is zero.
      - minor
      - The model bench reads the MIM mismatch parameter from the kit's files.
-     - Pending with the model.
+     - Run: ``tests/test_model_parameters.py``: a 2.5 um unit gives 0.177%,
+       and a kit folder without the parameter fails. ``model`` reads 0.1774%,
+       0.1712% and 0.1840% at tt, ss_cold and ff_hot (the area law uses the
+       drawn size plus the corner's dimension offset).
    * - R16
      - Comparator noise tips parts near a half-step boundary, and four sign
        votes can tie 2 to 2.
@@ -210,8 +237,14 @@ with the part of the project that will bring it.
        three votes, and the model's share of parts above 2 mV after a noisy
        search.
      - Run: ``tests/test_trim_search.py`` covers the vote, the tie rule and
-       the repeat rule in both orders. Pending with the model: the noisy
-       search and the share of parts above 2 mV.
+       the repeat rule in both orders. Run: ``model`` searches 1000 parts
+       spread evenly over the trim span with the comparator's noise (0.30,
+       0.20 and 0.47 mV at its input, estimates from ``.noise``): no part is
+       left above 2 mV at any corner, the worst is 1.82, 1.84 and 1.91 mV,
+       and a search takes 5.2 to 5.6 frames on average. Run:
+       ``logic_bench`` runs the same search through the sequencer's
+       calibration frames for six parts and every code lands within one step
+       of the nearest.
    * - R17
      - A subbank's tap nets carried 66 fF of parasitics against 94 fF on H, so
        the converter realised 0.651 y(n-4) and an in-band tone missed the

@@ -313,7 +313,12 @@ def output_weights(matrix, superframes=SUPERFRAMES):
     The filter is the interleaved FIR/IIR charge-sharing filter of "Flexible
     Digital-Intensive Wireless Receivers in Nanometer CMOS", sections 2.2 to 2.8.
     """
-    merged = merge_taps(matrix)
+    return merged_weights(merge_taps(matrix), superframes)
+
+
+def merged_weights(merged, superframes=SUPERFRAMES):
+    """output_weights on a matrix whose pieces are already merged (MERGED nets)."""
+    merged = check_matrix(merged, size=MERGED)
     first = FIRST_SUPERFRAME
     events = superframe_events(superframes, first)
     history = step_charge(merged, events, 32, _compiled_superframes(superframes, first))

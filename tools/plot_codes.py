@@ -14,10 +14,11 @@ import converter_post as post  # noqa: E402
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: plot_codes.py converter.dat out.png", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: plot_codes.py converter.dat out.png [title]", file=sys.stderr)
         return 2
     source, target = argv[1], argv[2]
+    title = argv[3] if len(argv) == 4 else "converter_dc, +0.45 V"
     fclk = float(os.environ.get("SIGNOFF_FCLK", "80e6"))
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.8"))
     references = {"vrefp": 0.7, "vcm": 0.4, "vrefn": 0.1}
@@ -53,7 +54,7 @@ def main(argv):
     search.set_xlabel("time from the start of conversion 5 (ns)")
     search.set_ylabel("CMP_P - CMP_N (mV)")
     search.grid(alpha=0.3)
-    figure.suptitle("converter_dc, +0.45 V, schematic", fontsize=9)
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
     figure.savefig(target)

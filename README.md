@@ -101,6 +101,39 @@ trim_common_mode_low and trim_common_mode_high). The tops carry
 offset holds for input common modes within 0.1 V / 0.772 = 0.13 V of 0.4 V,
 that is 0.27 V to 0.53 V.
 
+## Model
+
+`model/alkir_adc.sv` is a real-number SystemVerilog model of one converter,
+driven by the sequencer RTL itself. Each half is 34 nets (six subbank tops,
+H, the 24 tap nets, tap 16's two pieces and CMP) with the capacitance matrix
+that an AC run of `alkir_core` gives, extracted array included, and its 128
+unit capacitors. Every switch event of the sequencer is applied as charge
+conservation: driven nets take their source, joined nets share one voltage,
+and every floating group keeps its charge. A share that opens leaves the
+fraction `share_completion` of its transfer done and injects `q0 + q1 (v_H -
+vcm)` into H. The comparator decides at the rising edge with the flip level of
+its trim code, CALH's half step, the part's offset and, where enabled, its
+noise.
+
+`model/parameters.py` makes the parameter file at a corner from block
+simulations on the netlists that signoff gives: the array's units and the
+half's matrix by AC runs, share completion and injection from
+`switch_share`, the comparator's flip levels from `trim_range`'s circuit, its
+noise (an estimate from `.noise`, as `benches/noise.py` makes it) and the MIM
+mismatch sigma, read from the kit's own model files. Every value in the file
+names the run that made it.
+
+The model bench (`model/model_bench.py`) compiles the model with Verilator
+and runs the draw loop: the same model, with each voltage held as a vector of
+weights over the 32 samples of one superframe, steps through the sequencer's
+recorded switch events once for each of 1000 mismatch draws. It checks the
+draw loop against the clocked model on the nominal part and two draws, then
+prints the rejection yield, the worst and nominal rejection, the SNDR of a
+full-scale coherent tone near 1 MHz, and the share of parts left above 2 mV
+by a noisy trim search. `model/run_model.py` runs the clocked model in Icarus
+on a tone or DC for the agreement bench, and `model/ideal_parameters.py`
+writes the parameters of an ideal part for the logic bench.
+
 ## Results
 
 The unit array of each half is drawn (`layout/alkir_cdac_array.py`), and
@@ -133,7 +166,10 @@ ngspice has no periodic noise analysis.
 | flow_routing: violations after detailed routing | flow | 0 | 0 | | | stock flow |
 | flow setup and hold slack, slow corner | flow | at least 0 | 0.674 ns, 0.613 ns | | | stock flow |
 | flow setup and hold slack, fast corner | flow | at least 0 | 2.152 ns, 0.169 ns | | | stock flow |
-| rejection_yield, model_agreement, logic_bench, model_sndr | model, agreement | | not built | | | |
+| rejection_yield: share of 1000 mismatch draws with 30 dB in every band | model | at least 99% | 100% | 100% | 100% | model on the extracted array |
+| model_agreement: gain difference at 1.25 MHz, transistors against the model | agreement | at most 1 dB | 0 dB | 0 dB | 0 dB | extracted array and model |
+| model_sndr (stretch): full-scale coherent tone near 1 MHz | model | at least 38 dB | 41.16 dB | 41.26 dB | 40.91 dB | model on the extracted array |
+| logic_bench: failed checks of the sequencer around the model | logic_bench (Icarus) | 0 | 0 | | | RTL and model of an ideal part |
 
 The drawn array is clean in Magic's and KLayout's DRC and matches its
 netlist in netgen's LVS (`signoff run signoff/alkir_array.toml`). The
@@ -151,6 +187,11 @@ The same runs print these figures beside the rows:
 | share ratio of the array alone (array_taps) | 0.6661 | 0.6661 | 0.6660 |
 | 1.25 MHz gain of the array alone, -3.727 dB specified (array_taps) | -3.719 dB | -3.720 dB | -3.719 dB |
 | tap-net spread and largest coupling between tap nets (array_taps) | 0.37 fF, 0.084 fF | 0.37 fF, 0.084 fF | 0.37 fF, 0.084 fF |
+| worst rejection over 1000 draws, and the nominal part's (model) | 35.73 dB, 35.79 dB | 35.71 dB, 35.78 dB | 35.74 dB, 35.80 dB |
+| tap-net spread of the whole half, tap 16 with its split switches closed (model) | 0.33 fF | 0.42 fF | 0.33 fF |
+| 1.25 MHz gain against DC, -3.727 dB specified (model) | -3.702 dB | -3.704 dB | -3.702 dB |
+| parts above 2 mV after a noisy trim search, worst residual (model, 1000 parts) | 0%, 1.82 mV | 0%, 1.84 mV | 0%, 1.91 mV |
+| 1.25 MHz gain from the sine fit of conversions 5 to 8 (agreement, transistors and model alike) | -3.865 dB | -3.865 dB | -3.865 dB |
 | CPU time of one converter_dc run (two CI runs) | 697 s, 856 s | 702 s, 859 s | 652 s, 818 s |
 | CPU time of one converter_tone run (two CI runs) | 686 s, 850 s | 719 s, 859 s | 676 s, 829 s |
 
@@ -202,15 +243,21 @@ the same benches took 32 minutes 22 seconds.
 | `make check` | builds everything, runs the tests in `tests/` and the sequencer testbench, runs `array_taps` on the extracted array at every corner, runs `signoff run` on `signoff/alkir.toml` and `signoff/alkir_array.toml` side by side and prints `signoff/pending` |
 | `make layout` | draws the unit array of one half into `build/layout/alkir_cdac_array.gds` and its plot into `doc/alkir_cdac_array_layout.png` |
 | `make array-taps` | extracts the drawn array and prints its filter figures (rejection, DC gain, share ratio, 1.25 MHz gain, tap spread and coupling) at every corner |
+| `make datasheet` | reruns the model bench at tt, the agreement bench at every corner and `converter_dc` at tt into `build/datasheet/`, and `array_taps`, then draws the plots and writes the generated sections of `doc/datasheet.md` (`tools/datasheet.py`) |
 | `make tables` | reruns the gm/ID, drive, switch and leakage sweeps into `tools/tables/` |
 | `make blocks` | runs the block decks of the design review (share, bootstrap stress, tap balance, sequencer in d_cosim) at every corner, and the -0.45 V converter run at ff_hot |
 | `make crossed` | runs each block's shortest bench at the crossed corners of `benches/crossed_corners.toml` (results in `doc/design_notes.rst`) |
 | `make flow` | runs the stock OpenROAD flow of the sequencer and prints its violations and slacks |
+| `make model` | runs the model bench at `CORNER` (default tt): the model's parameters from block simulations, the draw loop over 1000 mismatch draws, the full-scale tone and the noisy trim search |
+| `make agreement` | runs the transistor converter and the model on one 1.25 MHz tone at `CORNER` and prints both gains |
+| `make logic-bench` | runs the self-checking Icarus testbench of the sequencer around the model of an ideal part |
+| `make top-plate` | compares the transistor converter's top plates at the first decision with the model's, on a 20.3 MHz tone at tt |
+| `make datasheet` | repeats the runs that the datasheet's plots come from and redraws them with its table |
 
 `make check` is the test command that CI (`.ci/run`) calls.
 
 The project needs `signoff`, the sign-off tool installed on these machines, as
-well as ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic, Netgen,
+well as ngspice 45 with d_cosim, Icarus Verilog, Verilator 5, Yosys, Magic, Netgen,
 KLayout, Python 3 with numpy, pytest, matplotlib and gdstk, and the SKY130 kit
 under `$PDK_ROOT`. `signoff run` simulates every bench at the corners of
 `signoff/alkir.limits.toml` and holds each figure to the specification. For
@@ -229,7 +276,7 @@ item of `signoff/pending`, the list of what is not met or not built yet.
 | `benches/` | ngspice decks, post scripts and command benches |
 | `tools/` | the gm/ID sweep and its tables, the array generator, the code plot |
 | `layout/` | the gdstk script that draws the unit array of one half |
-| `model/` | the charge-conservation weights of the array, which the array bench uses and the model will |
+| `model/` | the real-number SystemVerilog model, its parameter run, its benches and the charge-conservation weights of the array bench |
 | `flow/` | the stock OpenROAD flow settings, constraints and run script of the sequencer |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the sequencer |
