@@ -143,9 +143,12 @@ with the part of the project that will bring it.
        2.0 GHz core. In CI on the extracted array the runs at ss_cold took
        702 s and 719 s against 720 s, and 859 s in the next CI run on the
        same machine. CI took 32 min 22 s and 37 min 56 s against 30 minutes.
-       Both misses are in ``signoff/pending`` (``converter_run_time``,
-       ``ci_time``). The README records the CI run, its wall time and its CPU
-       time.
+       With the model, agreement and logic benches it took 44 min 31 s and
+       265 CPU-minutes, and the whole-converter runs at ss_cold read 741 s
+       (``converter_dc``) and 718 s (``converter_tone``) of ngspice analysis
+       time, and 745 s of process CPU (``agreement``). The misses are in
+       ``signoff/pending`` (``converter_run_time``, ``ci_time``). The README
+       records the CI run, its wall time and its CPU time.
    * - R10
      - The attenuation budget (alpha at least 0.85) contradicted its own
        parasitic bound, which gives 0.82 at cap low.

@@ -70,6 +70,9 @@ module alkir_adc #(
     real offset = 0.0;
     int  noise_seed = 1;
     logic noise_on = 1'b0;
+
+    // Input of the present event: the voltages of the clocked model, or the
+    // sample that the draw loop's event stands for
     int  sample_column = 0;
     real input_now [2][COLUMNS];
 

@@ -480,6 +480,9 @@ def main(argv=None):
     agreement = bench_figures(arguments.agreement, "agreement", "command.log", AGREEMENT_FIGURES, corners)
     if arguments.model:
         runs = sorted((Path(arguments.model) / "spec" / "model").glob("*/weights.txt"))
+        # Take the typical corner of a sign-off run, which holds every corner
+        if len(runs) > 1:
+            runs = [run for run in runs if run.parent.name == "tt"]
         if len(runs) != 1:
             raise DatasheetError(f"{arguments.model} holds {len(runs)} model runs with weights, expected one")
         weights = runs[0]
