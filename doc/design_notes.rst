@@ -420,6 +420,15 @@ Trim search in the parameter run
    cases on the same circuit, and ``trim_range`` still holds every code to its
    span and steps.
 
+Analysis time read as CPU time
+   The whole-converter benches report ngspice's "Total analysis time". The
+   agreement bench also reads its ngspice process's own CPU time from the
+   operating system, and at ss_cold in CI the two read 779 s and 745 s (821 s
+   and 759 s on a more loaded machine). The analysis time follows the
+   elapsed time, which is why it grew with the load in every CI run. The
+   run-time budget is still judged on the analysis time that every converter
+   bench prints, which is the larger of the two.
+
 Sequencer calibration
 ---------------------
 

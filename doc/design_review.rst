@@ -144,9 +144,9 @@ with the part of the project that will bring it.
        702 s and 719 s against 720 s, and 859 s in the next CI run on the
        same machine. CI took 32 min 22 s and 37 min 56 s against 30 minutes.
        With the model, agreement and logic benches it took 44 min 31 s and
-       265 CPU-minutes, and the whole-converter runs at ss_cold read 741 s
-       (``converter_dc``) and 718 s (``converter_tone``) of ngspice analysis
-       time, and 745 s of process CPU (``agreement``). The misses are in
+       48 min 55 s, with 265 and 292 CPU-minutes, and the whole-converter
+       runs at ss_cold read 741 s and 859 s (``converter_dc``) of ngspice
+       analysis time, and 745 s and 808 s of process CPU (``agreement``). The misses are in
        ``signoff/pending`` (``converter_run_time``, ``ci_time``). The README
        records the CI run, its wall time and its CPU time.
    * - R10
@@ -209,7 +209,10 @@ with the part of the project that will bring it.
        follow the half step at codes 0 and 16, all seven follow the trim at
        code 3, the largest bottom-plate move is 0.009 mV, DOUT equals the
        decisions and DVALID stays low (rows calibration_*). Run: the Icarus
-       testbench checks CALH at every half cycle.
+       testbench checks CALH at every half cycle. Run: ``logic_bench`` raises
+       CAL in mid-frame with the model in place and checks the frame
+       boundary, CALH for decisions 5 to 7 only, DOUT against the decisions,
+       no group move and DVALID (1510 checks, none failed).
    * - R14
      - 1000 draws clocked through the model would take hours in Icarus.
      - major
@@ -259,4 +262,6 @@ with the part of the project that will bring it.
      - Run: ``share_ratio`` on ``alkir_half`` with the extracted array, r
        within 0.11% of 2/3 at every corner (row share_ratio). Run:
        ``array_taps`` on the extracted array alone, r 0.6660 to 0.6661 and the
-       1.25 MHz gain -3.719 dB against -3.727 dB.
+       1.25 MHz gain -3.719 dB against -3.727 dB. Run: ``model`` on the
+       matrix of the whole half, switches and wires included, gives -3.702,
+       -3.704 and -3.702 dB at tt, ss_cold and ff_hot.

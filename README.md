@@ -192,8 +192,8 @@ The same runs print these figures beside the rows:
 | 1.25 MHz gain against DC, -3.727 dB specified (model) | -3.702 dB | -3.704 dB | -3.702 dB |
 | parts above 2 mV after a noisy trim search, worst residual (model, 1000 parts) | 0%, 1.82 mV | 0%, 1.84 mV | 0%, 1.91 mV |
 | 1.25 MHz gain from the sine fit of conversions 5 to 8 (agreement, transistors and model alike) | -3.865 dB | -3.865 dB | -3.865 dB |
-| ngspice analysis time of one converter_dc run (three CI runs) | 697 s, 856 s, 731 s | 702 s, 859 s, 741 s | 652 s, 818 s, 692 s |
-| ngspice analysis time of one converter_tone run (three CI runs) | 686 s, 850 s, 711 s | 719 s, 859 s, 718 s | 676 s, 829 s, 675 s |
+| ngspice analysis time of one converter_dc run (four CI runs) | 697, 856, 731, 839 s | 702, 859, 741, 859 s | 652, 818, 692, 788 s |
+| ngspice analysis time of one converter_tone run (four CI runs) | 686, 850, 711, 832 s | 719, 859, 718, 847 s | 676, 829, 675, 827 s |
 
 Alpha sits below its 0.78 budget because the drawn tops carry 136 fF of
 wiring. The codes do not move with alpha, and every row that it reaches
@@ -202,7 +202,7 @@ CI runs described under CI. They follow the elapsed time of the loaded
 machine rather than the process's own CPU time (the agreement run at ss_cold
 read 779 s of analysis time against 745 s of process CPU). Device bypass
 (`benches/converter_record.inc`) took a quarter off them, and the run at
-ss_cold stays just above its 12-minute budget.
+ss_cold is above its 12-minute budget in three of the four runs.
 
 ![Codes of converter_dc at tt and the SAR search of conversion 5](doc/converter_codes_tt.png)
 
@@ -227,18 +227,19 @@ design-review case with its covering run is in `doc/design_review.rst`.
 ## CI
 
 `.ci/run` on a clean clone with an empty HOME, on 8 cores of a 2.0 GHz Xeon,
-ended green in 44 minutes 31 seconds, against an aim of 30 minutes, and its
-processes spent 261.6 minutes of user and 3.6 minutes of system CPU time,
-against the 240 minutes that 2 cores give in 120. `signoff run
-signoff/alkir.toml` ended in `SIGNOFF PASS` (27 of 27 spec items in 34
-minutes, then the 3 planted faults in 8.5 minutes), and `signoff run
-signoff/alkir_array.toml` in `SIGNOFF OPEN` (array_rejection is held by
-`make array-taps`, 35.79 dB). The whole-converter runs read 675 to 741 s of
-ngspice analysis time (731, 741 and 692 s for `converter_dc` at tt, ss_cold
-and ff_hot), the agreement runs 742 to 767 s of process CPU, and the model
-bench 232 to 315 s, 84 s of it for the one Verilator build. The two CI runs
-before the model was added took 32 minutes 22 seconds and 37 minutes 56
-seconds with 213 CPU-minutes.
+ended green twice on the benches described here: in 44 minutes 31 seconds
+with 265 CPU-minutes (261.6 user, 3.6 system), and on the final state in 48
+minutes 55 seconds with 292 CPU-minutes (288.4 user, 3.9 system). Both miss
+the 30-minute aim and the 240 CPU-minutes that 2 cores give in 120 minutes.
+In both, `signoff run signoff/alkir.toml` ended in `SIGNOFF PASS` (27 of 27
+spec items in 34 and 37 minutes, then the 3 planted faults in 8.5 and 9.6
+minutes), and `signoff run signoff/alkir_array.toml` in `SIGNOFF OPEN`
+(array_rejection is held by `make array-taps`, 35.79 dB). The
+whole-converter runs read 675 to 859 s of ngspice analysis time (741 and
+859 s for `converter_dc` at ss_cold), the agreement runs 742 to 819 s of
+process CPU, and the model bench 232 to 325 s, 84 to 96 s of it for the one
+Verilator build. The two CI runs before the model was added took 32 minutes
+22 seconds and 37 minutes 56 seconds with 213 CPU-minutes.
 
 ## Use
 
