@@ -48,6 +48,20 @@ class AgreementError(Exception):
     pass
 
 
+def run_paths(environment):
+    """The run's folder, header and netlist from the SIGNOFF_ variables."""
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not environment.get(name):
+            raise AgreementError(f"{name} is not set")
+    directory = Path(environment["SIGNOFF_DIR"]).resolve()
+    header = Path(environment["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(environment["SIGNOFF_NETLIST"]).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise AgreementError(f"no file {path}")
+    return directory, header, netlist
+
+
 def corner_conditions(environment):
     """The corner's bench conditions from the SIGNOFF_ variables."""
     conditions = {}
@@ -239,15 +253,7 @@ def main():
     process = None
     try:
         environment = os.environ
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not environment.get(name):
-                raise AgreementError(f"{name} is not set")
-        directory = Path(environment["SIGNOFF_DIR"]).resolve()
-        header = Path(environment["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(environment["SIGNOFF_NETLIST"]).resolve()
-        for path in (header, netlist):
-            if not path.is_file():
-                raise AgreementError(f"no file {path}")
+        directory, header, netlist = run_paths(environment)
         conditions = corner_conditions(environment)
         lsb = lsb_of(conditions)
         fclk = conditions["fclk"]

@@ -218,15 +218,7 @@ def main():
     process = None
     try:
         environment = os.environ
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not environment.get(name):
-                raise TopPlateError(f"{name} is not set")
-        directory = Path(environment["SIGNOFF_DIR"]).resolve()
-        header = Path(environment["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(environment["SIGNOFF_NETLIST"]).resolve()
-        for path in (header, netlist):
-            if not path.is_file():
-                raise TopPlateError(f"no file {path}")
+        directory, header, netlist = agreement.run_paths(environment)
         conditions = agreement.corner_conditions(environment)
         fclk = conditions["fclk"]
         print(f"top plate at {conditions['corner']}: {AMPLITUDE_V:g} V peak differential at "

@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from model import model_post  # noqa: E402
-from model.parameters import read_parameters, write_parameters  # noqa: E402
+from model.parameters import (ParameterError, conditions_from_environment,  # noqa: E402
+                              read_parameters, write_parameters)
 
 SOURCES = [ROOT / "rtl" / "alkir_sequencer.sv", ROOT / "model" / "alkir_adc.sv",
            ROOT / "model" / "alkir_model_tb.sv"]
@@ -50,16 +51,6 @@ class BenchError(RuntimeError):
 def child_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-def conditions_from_environment():
-    names = {"vdd": "SIGNOFF_VDD", "temp": "SIGNOFF_TEMP", "vddd": "SIGNOFF_VDDD",
-             "vcm": "SIGNOFF_VCM", "vrefp": "SIGNOFF_VREFP", "vrefn": "SIGNOFF_VREFN",
-             "fclk": "SIGNOFF_FCLK"}
-    conditions = {"corner": os.environ["SIGNOFF_CORNER"]}
-    for key, name in names.items():
-        conditions[key] = float(os.environ[name])
-    return conditions
 
 
 def build(directory):
@@ -170,6 +161,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, model_post.PostError, KeyError, OSError, ValueError) as error:
+    except (BenchError, ParameterError, model_post.PostError, KeyError, OSError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
