@@ -7,13 +7,55 @@ ARRAY_CONFIG := signoff/alkir_array.toml
 CORNER ?= tt
 SIM_DIR = build/signoff/alkir.sim.$(1)/spec/$(1)/$(2)
 
-.PHONY: all rtl array layout array-taps check test signoff pending converter model agreement top-plate plots datasheet tables blocks crossed flow clean
+.PHONY: all setup rtl array layout array-taps check test signoff pending converter model model-build agreement top-plate plots datasheet tables blocks crossed flow cpu-table clean
 
-all: rtl array layout converter plots
+all: setup rtl array layout converter plots
 
 include rtl/sequencer.mk
 
+# Install the Python packages that the scripts import, once a machine
+PIP_PACKAGES := numpy pytest matplotlib gdstk
+SETUP_STAMP := build/setup.done
+
+setup: $(SETUP_STAMP)
+
+$(SETUP_STAMP):
+	@mkdir -p $(dir $@)
+	$(PYTHON) -c "import numpy, pytest, matplotlib, gdstk" 2>/dev/null || \
+	    $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore $(PIP_PACKAGES)
+	@touch $@
+
 rtl: build/rtl/alkir_sequencer.vvp
+
+# Model bench binary: the clocked model and the draw loop in one Verilator
+# build. The flags file changes only when the flags or the Verilator version
+# do, so either one rebuilds the binary. Verilator unrolls the model's loops
+# over nets and columns unless told not to, which gives hundreds of megabytes
+# of C++.
+MODEL_BUILD_DIR := build/model_bench
+MODEL_BINARY := $(MODEL_BUILD_DIR)/obj/model_bench
+MODEL_SOURCES := rtl/alkir_sequencer.sv model/alkir_adc.sv model/alkir_model_tb.sv
+MODEL_INCLUDES := model/alkir_converter.svh
+VERILATOR_FLAGS := --binary --timing -Wno-fatal -Wno-lint -Wno-style --unroll-count 1 --unroll-stmts 1 \
+	-CFLAGS -O2 -MAKEFLAGS OPT_FAST=-O2 -j 1
+MODEL_FLAGS_FILE := $(MODEL_BUILD_DIR)/flags.txt
+
+model-build: $(MODEL_BINARY)
+
+$(MODEL_FLAGS_FILE): FORCE
+	@mkdir -p $(dir $@)
+	@printf '%s\n%s\n' '$(VERILATOR_FLAGS)' "$$(verilator --version)" > $@.new
+	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
+$(MODEL_BINARY): $(MODEL_SOURCES) $(MODEL_INCLUDES) $(MODEL_FLAGS_FILE)
+	rm -rf $(MODEL_BUILD_DIR)/obj
+	verilator $(VERILATOR_FLAGS) --top-module alkir_model_tb -Imodel -Mdir $(MODEL_BUILD_DIR)/obj \
+	    -o model_bench $(MODEL_SOURCES) > $(MODEL_BUILD_DIR)/verilator.log 2>&1 || \
+	    { tail -20 $(MODEL_BUILD_DIR)/verilator.log; exit 1; }
+	test -x $@
+
+.PHONY: FORCE
+FORCE:
 
 # Rebuild the generated array netlist and fail if the committed copy differs
 array:
@@ -22,27 +64,22 @@ array:
 	cmp build/alkir_cdac_array.sp spice/alkir_cdac_array.sp
 
 # Draw the unit array of one half (GDS under build/layout, plot under doc)
-layout:
+layout: setup
 	$(PYTHON) layout/alkir_cdac_array.py
 
-# The drawn array's filter on its extraction at every corner. It stands in for
-# the array_rejection row of signoff run, which refuses a deck with no supply.
-# One corner a run: over several corners signoff sim refuses the deck as
-# signoff run does.
-ARRAY_TAPS = for corner in tt ss_cold ff_hot; do \
+# The drawn array's filter on its extraction at every corner, one corner a run
+array-taps: setup layout
+	for corner in tt ss_cold ff_hot; do \
 	    $(SIGNOFF) sim $(ARRAY_CONFIG) array_taps --corner $$corner --out build/array_taps_$$corner || exit 1; \
 	done
 
-array-taps: layout
-	$(ARRAY_TAPS)
-
-converter: rtl layout
+converter: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) converter_dc --corner $(CORNER)
 
 # Real-number model at one corner: parameters from block simulations, the
 # draw loop over 1000 mismatch draws, the full-scale tone and the noisy trim
 # search
-model: layout
+model: setup layout model-build
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model_$(CORNER)
 
 # Transistors against the model on one 1.25 MHz tone
@@ -66,7 +103,7 @@ DATASHEET_DIR := build/datasheet
 DATASHEET_RUNS := model:tt agreement:tt agreement:ss_cold agreement:ff_hot
 DATASHEET_VALUES ?=
 
-datasheet: rtl layout array-taps
+datasheet: setup rtl layout model-build array-taps
 	@mkdir -p $(DATASHEET_DIR)
 	@printf '%s\n' $(subst :, ,$(DATASHEET_RUNS)) | paste -d ' ' - - | xargs -P 2 -L 1 sh -c \
 	    '$(SIGNOFF) sim $(CONFIG) $$0 --corner $$1 --out $(DATASHEET_DIR)/$${0}_$$1 \
@@ -108,7 +145,7 @@ crossed: rtl layout
 	    > build/crossed/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	@grep -h "^row\|^[a-z_]* [a-z_]*: " build/crossed/*.log
 
-test: rtl array
+test: setup rtl array
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) sequencer-test
 
@@ -116,19 +153,23 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# Run both configurations and the array's filter bench side by side, print
-# their reports and the open items whatever the verdicts, then fail if any
-# of them failed
-signoff: rtl layout
+# Run both configurations side by side, print their reports, the open items
+# and the CPU table whatever the verdicts, then fail if either failed
+signoff: setup rtl layout model-build
 	@mkdir -p build
-	@($(ARRAY_TAPS)) > build/array_taps.log 2>&1 & taps=$$!; \
-	$(SIGNOFF) run $(ARRAY_CONFIG) > build/signoff_array.log 2>&1 & array=$$!; \
+	@$(SIGNOFF) run $(ARRAY_CONFIG) > build/signoff_array.log 2>&1 & array=$$!; \
 	$(SIGNOFF) run $(CONFIG) > build/signoff_converter.log 2>&1; converter=$$?; \
-	wait $$array; array_status=$$?; wait $$taps; taps_status=$$?; \
-	cat build/array_taps.log build/signoff_array.log build/signoff_converter.log; \
+	wait $$array; array_status=$$?; \
+	cat build/signoff_array.log build/signoff_converter.log; \
 	$(MAKE) --no-print-directory pending; \
-	echo "exit codes: array-taps $$taps_status, $(ARRAY_CONFIG) $$array_status, $(CONFIG) $$converter"; \
-	test $$taps_status -eq 0 && test $$array_status -eq 0 && test $$converter -eq 0
+	$(MAKE) --no-print-directory cpu-table; table=$$?; \
+	echo "exit codes: $(ARRAY_CONFIG) $$array_status, $(CONFIG) $$converter, cpu-table $$table"; \
+	test $$array_status -eq 0 && test $$converter -eq 0 && test $$table -eq 0
+
+# Process CPU of every bench run of the last sign-off runs, by corner and
+# planted fault
+cpu-table:
+	$(PYTHON) tools/cpu_table.py build/signoff
 
 check: test signoff
 

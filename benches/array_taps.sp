@@ -96,5 +96,6 @@ foreach drive $sources
   alter $drive acmag = 0
 end
 echo "end" >> array_caps.txt
+shell python3 $ROOT/tools/process_cpu.py
 .endc
 .end

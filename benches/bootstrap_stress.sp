@@ -117,5 +117,6 @@ if (windows ge 20) and (low lt 5) and (high gt -5)
 else
   echo "error: track windows not found (windows = $&windows)"
 end
+shell python3 $ROOT/tools/process_cpu.py
 .endc
 .end

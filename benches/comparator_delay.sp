@@ -111,6 +111,7 @@ if ok
   let decision_ns = max(rise_ns, fall_ns)
   echo "decision_ns = $&decision_ns"
 end
+shell python3 $ROOT/tools/process_cpu.py
 .endc
 
 .end

@@ -10,6 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tools.process_cpu import own_cpu  # noqa: E402
+
 BOLTZMANN = 1.380649e-23
 
 # Top-plate wiring per side outside the array (routes to the top switches and
@@ -84,6 +87,9 @@ LXP xdut.xp hold 1e9
 LXN xdut.xn hold 1e9
 LOP xdut.outp 0 1e9
 LON xdut.outn 0 1e9
+
+* Sparse 1.3 in place of the configuration's KLU, which breaks .noise
+.option sparse
 
 .control
 set num_threads=1
@@ -324,6 +330,7 @@ def main():
     print(f"comparator_mv = {comparator * 1e3:.4f}")
     print(f"ktc_mv = {ktc * 1e3:.4f}")
     print(f"input_referred_mv = {total * 1e3:.4f}")
+    print(f"bench_cpu_s = {own_cpu():.1f}")
     return 0
 
 

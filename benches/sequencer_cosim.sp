@@ -108,4 +108,11 @@ BCODE code 0 V = 64 * (v(dout6) > {vddd / 2}) + 32 * (v(dout5) > {vddd / 2})
 .meas tran code_errors PARAM='abs(code_1 - 111) + abs(code_2 - 30) + abs(code_3 - 127)
 + + abs(code_4) + abs(code_5 - 111) + abs(code_6 - 64) + abs(code_7 - 63)'
 
+* Quit after the run: with dot measures, batch mode would run the deck again.
+.control
+run
+shell python3 $ROOT/tools/process_cpu.py
+quit
+.endc
+
 .end

@@ -153,5 +153,6 @@ foreach s 0 1 2 3 4 5
 end
 echo "share_ratio = $&worst_ratio"
 echo "ratio_error_pct = $&worst_error"
+shell python3 $ROOT/tools/process_cpu.py
 .endc
 .end

@@ -108,5 +108,6 @@ let injection = abs(3 * shift + 2 * step) / 9.375m
 echo share_shift_diff_mv = $&shift_mv
 echo share_step_diff_mv = $&step_mv
 echo share_injection_lsb = $&injection
+shell python3 $ROOT/tools/process_cpu.py
 .endc
 .end

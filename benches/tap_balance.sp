@@ -129,5 +129,6 @@ echo "tap_min_ff = $&low"
 echo "tap_max_ff = $&high"
 echo "tap16_ff = $&c_l16"
 echo "tap_spread_ff = $&spread"
+shell python3 $ROOT/tools/process_cpu.py
 .endc
 .end

@@ -32,5 +32,6 @@ export TNS_END_PERCENT    = 100
 # Write the slack of each corner after the final extraction
 export POST_FINAL_REPORT_TCL = $(PROJECT_DIR)/flow/corner_report.tcl
 
-# Limit the threads
-export NUM_CORES = 4
+# Run on one thread. Four threads spent 1,057 s of CPU for 650 s of wall
+# time, one thread 647 s for the same wall time and the same figures.
+export NUM_CORES = 1

@@ -10,6 +10,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tools.process_cpu import own_cpu  # noqa: E402
+
 CONFIG = "flow/config.mk"
 WORK_HOME = "build/flow"
 DESIGN = "alkir_sequencer"
@@ -169,6 +173,7 @@ def main():
         return 1
 
     print(f"flow: finished in {time.monotonic() - start:.0f} s", flush=True)
+    print(f"bench_cpu_s = {own_cpu():.1f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0

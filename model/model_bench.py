@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 """ALKIR model bench"""
 
-import fcntl
 import os
 import resource
-import shutil
 import subprocess
 import sys
 import time
@@ -16,12 +14,10 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from model import model_post  # noqa: E402
+from tools.process_cpu import own_cpu  # noqa: E402
 from model.parameters import (ParameterError, conditions_from_environment,  # noqa: E402
                               read_parameters, write_parameters)
 
-SOURCES = [ROOT / "rtl" / "alkir_sequencer.sv", ROOT / "model" / "alkir_adc.sv",
-           ROOT / "model" / "alkir_model_tb.sv"]
-INCLUDES = [ROOT / "model" / "alkir_converter.svh"]
 DRAWS = 1000
 PARTS = 1000
 CONVERSIONS = model_post.SETTLE_CONVERSIONS + model_post.SNDR_CONVERSIONS
@@ -34,11 +30,8 @@ SEED = 20261
 # comparator, is a fault of the draw loop.
 CHECK_LIMIT_UV = 10.0
 
-# Verilator unrolls the model's loops over nets and columns unless told not
-# to, which gives hundreds of megabytes of C++
-VERILATOR_FLAGS = ["--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                   "--unroll-count", "1", "--unroll-stmts", "1",
-                   "-CFLAGS", "-O2", "-MAKEFLAGS", "OPT_FAST=-O2", "-j", "1"]
+# The draw loop and the clocked model are compiled by `make model-build`
+BINARY = ROOT / "build" / "model_bench" / "obj" / "model_bench"
 
 TAP_NETS = list(range(7, 31))
 PIECES = [31, 32]
@@ -53,28 +46,9 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def build(directory):
-    """Compile the model bench once for all corners of a run, under a lock."""
-    if shutil.which("verilator") is None:
-        raise BenchError("verilator is not installed")
-    cache = ROOT / "build" / "model_bench"
-    cache.mkdir(parents=True, exist_ok=True)
-    binary = cache / "obj" / "model_bench"
-    with open(cache / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        newest = max(source.stat().st_mtime for source in SOURCES + INCLUDES)
-        if binary.exists() and binary.stat().st_mtime > newest:
-            print(f"model bench binary is up to date in {cache}")
-            return binary
-        shutil.rmtree(cache / "obj", ignore_errors=True)
-        result = subprocess.run(["verilator"] + VERILATOR_FLAGS +
-                                ["--top-module", "alkir_model_tb", f"-I{ROOT / 'model'}",
-                                 "-Mdir", str(cache / "obj"),
-                                 "-o", "model_bench"] + [str(source) for source in SOURCES],
-                                capture_output=True, text=True)
-        (directory / "verilator.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or not binary.exists():
-            raise BenchError(f"verilator failed, see {directory / 'verilator.log'}")
+def built_binary(binary=BINARY):
+    if not binary.is_file():
+        raise BenchError(f"no model bench binary {binary}: run make model-build first")
     return binary
 
 
@@ -113,10 +87,8 @@ def main():
     parameters = read_parameters(parameter_file)
     print(f"parameters_cpu_s = {child_cpu() - start:.1f}")
 
-    # Model and draw loop, compiled by Verilator
-    start = child_cpu()
-    binary = build(directory)
-    print(f"build_cpu_s = {child_cpu() - start:.1f}")
+    # Model and draw loop, compiled by Verilator beforehand
+    binary = built_binary()
     start, wall = child_cpu(), time.time()
     text = run(binary, directory, parameter_file)
     print(f"model_cpu_s = {child_cpu() - start:.1f}")
@@ -154,7 +126,7 @@ def main():
     # Noisy trim search
     for name in ("search_frames_mean", "search_worst_mv", "parts_above_2mv_pct"):
         print(f"{name} = {printed(text, name):.4f}")
-    print(f"cpu_s = {child_cpu():.1f}")
+    print(f"bench_cpu_s = {own_cpu():.1f}")
     return 0
 
 

@@ -441,8 +441,9 @@ def _includes(header, netlist):
 
 
 def _with_includes(deck_path, header, netlist):
-    """A bench deck with the header and netlist included under its title line."""
-    lines = Path(deck_path).read_text().splitlines()
+    """A bench deck with the header and netlist included under its title line, and
+    $ROOT taken as the project's root as signoff takes it."""
+    lines = Path(deck_path).read_text().replace("$ROOT", str(ROOT)).splitlines()
     if not lines:
         raise ParameterError(f"{deck_path} is empty")
     return "\n".join([lines[0], _includes(header, netlist)] + lines[1:]) + "\n"

@@ -310,3 +310,12 @@ def test_command_without_environment_fails(tmp_path):
                             env=environment, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_bench_deck_reads_root_as_signoff_does(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.control\nshell python3 $ROOT/tools/process_cpu.py\n.endc\n.end\n")
+    text = parameters._with_includes(deck, "h.spice", "n.spice")
+    assert text.splitlines()[:3] == ["title", ".include h.spice", ".include n.spice"]
+    assert f"shell python3 {ROOT}/tools/process_cpu.py" in text
+    assert "$ROOT" not in text
