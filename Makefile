@@ -7,7 +7,7 @@ ARRAY_CONFIG := signoff/alkir_array.toml
 CORNER ?= tt
 SIM_DIR = build/signoff/alkir.sim.$(1)/spec/$(1)/$(2)
 
-.PHONY: all setup rtl array layout array-taps check test signoff pending converter model model-build agreement top-plate plots datasheet tables blocks crossed flow cpu-table clean
+.PHONY: all setup rtl array layout array-taps check test signoff pending converter model model-build agreement top-plate calibration-corners plots datasheet tables blocks crossed flow cpu-table clean
 
 all: setup rtl array layout converter plots
 
@@ -117,6 +117,26 @@ datasheet: setup rtl layout model-build array-taps
 
 tables:
 	$(PYTHON) tools/gmid_sweep.py
+
+# Trim search through calibration frames on the whole converter at ss_cold
+# and ff_hot (design-review case R7), outside CI. signoff sim draws at least
+# two mismatch samples, so each corner runs seeds 1 and 2 one after the other,
+# and the two corners run side by side.
+CALIBRATION_VVP := build/rtl/alkir_calibration_cosim.vvp
+CALIBRATION_DIR := build/calibration_corners
+
+$(CALIBRATION_VVP): rtl/tb/alkir_calibration_cosim.sv rtl/tb/alkir_calibration_host.sv rtl/alkir_sequencer.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -s alkir_calibration_cosim -o $@ $^
+
+calibration-corners: setup rtl layout $(CALIBRATION_VVP)
+	@mkdir -p $(CALIBRATION_DIR)
+	@printf '%s\n' ss_cold ff_hot | xargs -P 2 -I CORNER sh -c \
+	    '$(SIGNOFF) sim $(CONFIG) converter_calibration_search --corner CORNER --samples 2 -j 1 \
+	    --out $(CALIBRATION_DIR)/CORNER > $(CALIBRATION_DIR)/CORNER.log 2>&1; status=$$?; \
+	    cat $(CALIBRATION_DIR)/CORNER.log; echo "calibration search at CORNER exit $$status"; exit $$status'
+	@grep -H "^frame \|^sign \|^CALH-high\|^comparator offset\|^code = \|^frames = \|^ngspice_cpu_s" \
+	    $(CALIBRATION_DIR)/*/spec/converter_calibration_search/*/run.log $(CALIBRATION_DIR)/*/spec/converter_calibration_search/*/post.log
 
 # Stock OpenROAD flow of the sequencer, figures for the flow rows
 flow:
