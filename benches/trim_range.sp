@@ -44,6 +44,7 @@ CDEC dec 0 5f
 
 * Tight tolerances: a coarse time step alone leaves 0.1 to 0.5 mV of error in a decision.
 .option reltol=1e-4 trtol=1
+.option klu
 
 .csparam tper={1/fclk}
 .csparam vhalf={vdd/2}
@@ -88,6 +89,12 @@ let step_up = 0
 let step_down = 0
 let span_mv = 0
 let offset16_mv = 0
+let stage = 0
+let centre = 0
+let guess = 0
+let last = 0
+let before = 0
+let count = 0
 let offset = vector(32)
 let order = vector(32)
 let offset_mv = vector(32)
@@ -121,13 +128,16 @@ let const.alpha = (drive_step - drive_zero) / vin
 echo "alpha = $&alpha"
 
 * offset at every code by bisection on the comparator input
-* Codes run 16 to 31, then 0 to 15, each window centred on the previous
-* result moved by one nominal step. A code that lands outside its window is
-* searched again over 100 mV either way, so a wrong step still gives a figure.
+* Codes run 16 to 31, then 0 to 15. A code is searched over 0.25 mV around
+* the offset that the step before predicts, with cells of 1/64 mV. When the
+* offset lands in an end cell, the code is searched again over 4 mV around
+* the previous offset moved by one nominal step, then over 100 mV either way,
+* so a wrong step still gives a figure. Code 16 starts over 2.5 mV around
+* zero and code 17 over 1 mV around one nominal step.
+* A repeat count is read once, when the outer loop is read, so the
+* bisection counts down inside a fixed repeat.
 let const.ok = 1
 let const.expected = 0
-let const.half_window = 20m
-let const.iterations = 12
 let const.index = 0
 repeat 16
   let const.order[index] = 16 + index
@@ -139,13 +149,6 @@ repeat 32
   let const.code = order[index]
   let const.sign = floor(code / 16)
   let const.magnitude = code - 16 * sign
-  if index = 16
-    let const.expected = offset[16]
-  end
-  if index > 0
-    let const.half_window = 4m
-    let const.iterations = 9
-  end
   let const.level_on = sign * vsupply
   alter vt4 dc = $&level_on
   let const.level_on = floor(magnitude / 8) * vsupply
@@ -156,30 +159,72 @@ repeat 32
   alter vt1 dc = $&level_on
   let const.level_on = (magnitude - 2 * floor(magnitude / 2)) * vsupply
   alter vt0 dc = $&level_on
+
+  * offset predicted by the step before
+  let const.guess = 2 * last - before
+  if index < 2
+    let const.guess = expected
+  end
+  if index = 16
+    let const.expected = offset[16]
+    let const.guess = offset[16]
+  end
+  if index = 17
+    let const.guess = last - (offset[17] - offset[16])
+  end
+
   let const.done = 0
-  repeat 2
+  let const.stage = 0
+  repeat 3
     if done = 0
-      let const.lower = expected - half_window
-      let const.upper = expected + half_window
-      repeat $&iterations
-        let const.middle = (lower + upper) / 2
-        let const.vin = middle / alpha
-        let const.high = vcm_level + vin / 2
-        let const.low = vcm_level - vin / 2
-        alter @vbp[pulse] = [ $&vcm_level $&high $&t_delay 100p 100p $&t_width $&t_period ]
-        alter @vbn[pulse] = [ $&vcm_level $&low $&t_delay 100p 100p $&t_width $&t_period ]
-        tran 50p $&t_stop
-        meas tran level find v(dec) at=$&t_read
-        if level > vhalf
-          let const.lower = middle
-        else
-          let const.upper = middle
+      let const.centre = expected
+      let const.half_window = 100m
+      let const.iterations = 14
+      if stage = 1
+        let const.half_window = 4m
+        let const.iterations = 9
+        if index = 0
+          let const.half_window = 20m
+          let const.iterations = 12
+        end
+      end
+      if stage = 0
+        let const.centre = guess
+        let const.half_window = 0.125m
+        let const.iterations = 4
+        if index = 0
+          let const.half_window = 1.25m
+          let const.iterations = 8
+        end
+        if index = 1
+          let const.half_window = 0.5m
+          let const.iterations = 6
+        end
+      end
+      let const.lower = centre - half_window
+      let const.upper = centre + half_window
+      let const.count = iterations
+      repeat 14
+        if count > 0
+          let const.middle = (lower + upper) / 2
+          let const.vin = middle / alpha
+          let const.high = vcm_level + vin / 2
+          let const.low = vcm_level - vin / 2
+          alter @vbp[pulse] = [ $&vcm_level $&high $&t_delay 100p 100p $&t_width $&t_period ]
+          alter @vbn[pulse] = [ $&vcm_level $&low $&t_delay 100p 100p $&t_width $&t_period ]
+          tran 50p $&t_stop
+          meas tran level find v(dec) at=$&t_read
+          if level > vhalf
+            let const.lower = middle
+          else
+            let const.upper = middle
+          end
+          let const.count = count - 1
         end
       end
       let const.found = (lower + upper) / 2
-      if abs(found - expected) > 0.95 * half_window
-        let const.half_window = 100m
-        let const.iterations = 14
+      if abs(found - centre) > half_window - (upper - lower)
+        let const.stage = stage + 1
       else
         let const.done = 1
       end
@@ -191,6 +236,8 @@ repeat 32
     let const.ok = 0
   end
   let const.expected = found + 3.2m * (2 * sign - 1)
+  let const.before = last
+  let const.last = found
   let const.index = index + 1
 end
 
@@ -215,6 +262,7 @@ if ok
   echo "step_max_mv = $&step_max_mv"
   echo "offset16_mv = $&offset16_mv"
 end
+shell python3 $ROOT/tools/process_cpu.py
 .endc
 
 .end

@@ -8,11 +8,31 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tools.process_cpu import own_cpu  # noqa: E402
+
 # Top-plate wiring per side, the same estimate as the comparator decks
 WIRING_FF = 226
 
 # Repeatability of one draw's offset between runs of a session
 REPEAT_MV = 0.1
+
+# A step limit of 100 ps or more moves a threshold at ff_hot by up to 0.17 mV.
+TRAN = "tran 50p {stop:.6g}"
+
+# Threshold searches as (half window in mV, iterations). A narrow window of a
+# power of 2 cells sits on the grid of the wide one around a guess, so either
+# gives the same value, and the wide window is searched only when the narrow
+# one misses.
+UNTRIMMED = (60.0, 13)
+RESIDUAL = (8.0, 10)
+RESIDUAL_NEAR = 256
+COMMON_MODE = (12.0, 11)
+COMMON_MODE_NEAR = 256
+
+# Trim step at the comparator input over every corner, for the guess of the
+# untrimmed offset (the budget is 2.9 to 3.6 mV, and 2.79 mV was seen at ff_hot)
+STEP_MV = (2.6, 3.8)
 
 DECK = """* ALKIR trim search
 .include {header}
@@ -55,6 +75,9 @@ CDEC dec 0 5f
 
 * Tight tolerances: a coarse time step alone leaves 0.1 to 0.5 mV of error in a decision.
 .option reltol=1e-4 trtol=1
+* Device bypass moved the threshold at 0.3 V common mode by 0.13 mV at ff_hot.
+.option klu
+.save v(dec) v(cmp_p) v(cmp_n)
 
 .end
 """
@@ -70,6 +93,10 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class SimulationError(RuntimeError):
+    pass
+
+
+class OutsideWindow(SimulationError):
     pass
 
 
@@ -122,7 +149,10 @@ def check_frame(decisions):
 
 def sign_from(decisions):
     """Sign from decisions 1 to 4 at code 16; DEC 1 asks for sign 0, and a tie takes sign 0."""
-    return 1 - majority(check_frame(decisions)[:SIGN_VOTES], 1)
+    decisions = list(decisions)
+    if len(decisions) != SIGN_VOTES or any(decision not in (0, 1) for decision in decisions):
+        raise SimulationError(f"sign votes {decisions!r} are not {SIGN_VOTES} decisions of 0 or 1")
+    return 1 - majority(decisions, 1)
 
 
 def calh_vote(frame, code, lead=MAGNITUDE_LEAD, frames=MAGNITUDE_FRAMES):
@@ -143,13 +173,14 @@ def calh_vote(frame, code, lead=MAGNITUDE_LEAD, frames=MAGNITUDE_FRAMES):
 def search_code(frame):
     """Trim code from calibration frames alone.
 
-    frame(code) returns the seven decisions of one calibration frame with the inputs
-    shorted, decisions 1 to 4 with CALH low and 5 to 7 with CALH high. The sign comes
+    frame(code, decisions) returns the first decisions of one calibration frame with the
+    inputs shorted, decisions 1 to 4 with CALH low and 5 to 7 with CALH high. The sign comes
     from decisions 1 to 4 at code 16. With CALH high the trim sits half a step further,
     so the first magnitude at which decisions 5 to 7 flip is the code nearest to the
     true zero.
     """
-    sign = sign_from(frame(16))
+    # the sign frame stops after decision 4, the last one it uses
+    sign = sign_from(frame(16, SIGN_VOTES))
     untrimmed = 1 - sign
     magnitude = 0
     for weight in (8, 4, 2, 1):
@@ -160,16 +191,58 @@ def search_code(frame):
 
 
 def find_threshold(decide_at, lower, upper, iterations):
-    """Input at which DEC falls from 1 to 0, by bisection inside [lower, upper]."""
-    if decide_at(lower) != 1 or decide_at(upper) != 0:
-        raise SimulationError(f"threshold not inside {lower * 1e3:.3f} to {upper * 1e3:.3f} mV")
+    """Input at which DEC falls from 1 to 0, by bisection inside [lower, upper].
+
+    An end of the window is decided only when the bisection never moved off it,
+    because any other path has already seen DEC = 1 below and DEC = 0 above.
+    """
+    low, high = lower, upper
     for _ in range(iterations):
-        middle = 0.5 * (lower + upper)
+        middle = 0.5 * (low + high)
         if decide_at(middle) == 1:
-            lower = middle
+            low = middle
         else:
-            upper = middle
-    return 0.5 * (lower + upper)
+            high = middle
+    if (low == lower and decide_at(lower) != 1) or (high == upper and decide_at(upper) != 0):
+        raise OutsideWindow(f"threshold not inside {lower:.4f} to {upper:.4f}")
+    return 0.5 * (low + high)
+
+
+def near_window(guess, cells, half_window, iterations):
+    """(lower, upper, iterations) of cells grid cells around guess, on the grid of the wide window."""
+    if cells < 2 or cells & (cells - 1) or cells > 2 ** iterations:
+        raise ValueError(f"{cells} cells is not a power of 2 within {2 ** iterations}")
+    cell = 2 * half_window / 2 ** iterations
+    first = round((guess + half_window) / cell) - cells // 2
+    first = min(max(first, 0), 2 ** iterations - cells)
+    lower = -half_window + first * cell
+    return lower, lower + cells * cell, cells.bit_length() - 1
+
+
+def untrimmed_guess(code, residual, cell):
+    """Offset at code 16 (mV) from the residual at code, and the cells that hold it.
+
+    A trim unit moves the threshold down with sign 0 and up with sign 1.
+    """
+    sign, magnitude = divmod(code, 16)
+    direction = 1 if sign == 0 else -1
+    low, high = STEP_MV
+    guess = residual + direction * magnitude * 0.5 * (low + high)
+    spread = magnitude * (high - low) + 0.4
+    cells = 2
+    while cells * cell < spread:
+        cells *= 2
+    return guess, cells
+
+
+def find_threshold_near(decide_at, half_window, iterations, guess=None, cells=None):
+    """find_threshold over [-half_window, half_window], first over cells grid cells around guess."""
+    if guess is not None:
+        try:
+            return find_threshold(decide_at, *near_window(guess, cells, half_window, iterations))
+        except OutsideWindow:
+            pass
+    return find_threshold(decide_at, -half_window, half_window, iterations)
 
 
 class Ngspice:
@@ -239,7 +312,7 @@ class Bench:
 
     def run(self, probes, decisions=1):
         stop = self.clock + (decisions - 1) * self.period + 3.1e-9
-        self.spice.command(f"tran 50p {stop:.6g}")
+        self.spice.command(TRAN.format(stop=stop))
         values = {}
         for name, expression, time in probes:
             lines = self.spice.command(f"meas tran {name} find {expression} at={time:.6g}")
@@ -251,7 +324,7 @@ class Bench:
         drive = []
         for step in (differential, 0.0):
             self.apply(16, 0, step, 0.0)
-            self.spice.command(f"tran 50p {self.clock:.6g}")
+            self.spice.command(TRAN.format(stop=self.clock))
             self.spice.command("let vdiff = v(cmp_p) - v(cmp_n)")
             lines = self.spice.command(f"meas tran drive find vdiff at={self.clock - 100e-12:.6g}")
             drive.append(parse_measure(lines, "drive"))
@@ -268,23 +341,26 @@ class Bench:
         level = self.run([("level", "v(dec)", self.clock + 3e-9)])["level"]
         return self.logic(level, f"code {code}, {input_mv:.4f} mV")
 
-    def frame(self, code):
-        """Seven decisions of a calibration frame at a code, inputs shorted."""
+    def frame(self, code, decisions=FRAME_DECISIONS):
+        """First decisions of a calibration frame at a code, inputs shorted."""
+        if not 1 <= decisions <= FRAME_DECISIONS:
+            raise ValueError(f"a calibration frame has no {decisions} decisions")
         self.apply(code, None, 0.0, 0.0)
         probes = [(f"decision{step}", "v(dec)", self.clock + (step - 1) * self.period + 3e-9)
-                  for step in range(1, FRAME_DECISIONS + 1)]
-        values = self.run(probes, FRAME_DECISIONS)
+                  for step in range(1, decisions + 1)]
+        values = self.run(probes, decisions)
         return [self.logic(values[f"decision{step}"], f"code {code}, decision {step}")
-                for step in range(1, FRAME_DECISIONS + 1)]
+                for step in range(1, decisions + 1)]
 
     def logic(self, level, where):
         if 0.2 * self.vdd < level < 0.8 * self.vdd:
             raise SimulationError(f"DEC undecided at {level:.3f} V ({where})")
         return int(level > 0.5 * self.vdd)
 
-    def threshold_mv(self, code, window_mv, iterations, common_mode=None):
-        return find_threshold(lambda x: self.decide(code, 0, x, common_mode),
-                              -window_mv, window_mv, iterations)
+    def threshold_mv(self, code, search, common_mode=None, guess_mv=None, cells=None):
+        window_mv, iterations = search
+        return find_threshold_near(lambda x: self.decide(code, 0, x, common_mode),
+                                   window_mv, iterations, guess_mv, cells)
 
 
 def main():
@@ -303,15 +379,11 @@ def main():
     bench = Bench(spice, vdd, vcm)
     print(f"alpha = {bench.measure_alpha():.4f}")
 
-    # untrimmed offset
-    untrimmed = bench.threshold_mv(16, 60.0, 13)
-    print(f"untrimmed_mv = {abs(untrimmed):.4f}")
-
     # sign and magnitude from calibration frames alone
     frames = []
 
-    def frame(trial):
-        decisions = bench.frame(trial)
+    def frame(trial, count=FRAME_DECISIONS):
+        decisions = bench.frame(trial, count)
         frames.append(trial)
         print(f"frame at code {trial}: decisions {''.join(map(str, decisions))}")
         return decisions
@@ -321,18 +393,25 @@ def main():
     print(f"code = {code}")
 
     # residual at the final code, then at the other common modes
-    residual = bench.threshold_mv(code, 8.0, 10)
+    residual = bench.threshold_mv(code, RESIDUAL, guess_mv=0.0, cells=RESIDUAL_NEAR)
     print(f"residual_mv = {abs(residual):.4f}")
     for label, common_mode in (("cm03", 0.3), ("cm05", 0.5)):
-        value = bench.threshold_mv(code, 12.0, 11, common_mode)
+        value = bench.threshold_mv(code, COMMON_MODE, common_mode, residual, COMMON_MODE_NEAR)
         print(f"residual_{label}_mv = {abs(value):.4f}")
 
-    # the draw must not have moved during the session
+    # untrimmed offset, searched first where the residual and the code put it
+    window_mv, iterations = UNTRIMMED
+    guess, cells = untrimmed_guess(code, residual, 2 * window_mv / 2 ** iterations)
+    untrimmed = bench.threshold_mv(16, UNTRIMMED, guess_mv=guess, cells=min(cells, 2 ** iterations))
+    print(f"untrimmed_mv = {abs(untrimmed):.4f}")
+
+    # the draw must not have moved since the residual was found
     # A new draw moves the offset by millivolts, while single decisions of one
     # draw repeat only to about 0.08 mV, so the check allows 0.1 mV.
-    if bench.decide(16, 0, untrimmed - REPEAT_MV) != 1 or \
-            bench.decide(16, 0, untrimmed + REPEAT_MV) != 0:
-        raise SimulationError("the offset at code 16 moved during the session")
+    if bench.decide(code, 0, residual - REPEAT_MV) != 1 or \
+            bench.decide(code, 0, residual + REPEAT_MV) != 0:
+        raise SimulationError(f"the offset at code {code} moved during the session")
+    print(f"bench_cpu_s = {own_cpu():.1f}")
     return 0
 
 

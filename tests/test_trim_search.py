@@ -31,10 +31,10 @@ class Comparator:
         self.decisions += 1
         return int(input_mv + self.trim_mv(code, calh) < self.threshold)
 
-    def frame(self, code):
+    def frame(self, code, decisions=7):
         """Decisions 1 to 4 with CALH low, 5 to 7 with CALH high."""
         self.frames.append(code)
-        return [self.decide(code, 0)] * 4 + [self.decide(code, 1)] * 3
+        return ([self.decide(code, 0)] * 4 + [self.decide(code, 1)] * 3)[:decisions]
 
     def residual_mv(self, code):
         return abs(self.threshold - self.trim_mv(code, 0))
@@ -51,9 +51,9 @@ class Scripted:
         self.frames = list(frames)
         self.codes = []
 
-    def __call__(self, code):
+    def __call__(self, code, decisions=7):
         self.codes.append(code)
-        return self.frames.pop(0)
+        return self.frames.pop(0)[:decisions]
 
 
 def test_two_chips_that_read_alike_get_their_nearest_codes():
@@ -109,7 +109,7 @@ def test_short_half_unit_still_lands_within_its_bound():
                                    [1, 2, 0, 0, 1, 1, 1], [1, None, 0, 0, 1, 1, 1], "1100111", []])
 def test_garbled_frame_fails(frame):
     with pytest.raises(trim_search.SimulationError):
-        trim_search.search_code(lambda code: frame)
+        trim_search.search_code(lambda code, decisions=7: frame)
 
 
 @pytest.mark.parametrize("votes, sign", [
@@ -119,8 +119,26 @@ def test_garbled_frame_fails(frame):
     ([1, 1, 0, 0], 0), ([0, 0, 1, 1], 0), ([1, 0, 1, 0], 0), ([0, 1, 0, 1], 0),
 ])
 def test_sign_from_four_votes_and_tie(votes, sign):
-    # Decisions 5 to 7 do not take part in the sign
-    assert trim_search.sign_from(votes + [1 - votes[0]] * 3) == sign
+    assert trim_search.sign_from(votes) == sign
+
+
+@pytest.mark.parametrize("votes", [[1, 1, 1], [1, 1, 1, 1, 0, 0, 0], [1, 1, 2, 1]])
+def test_sign_needs_four_votes_of_0_or_1(votes):
+    with pytest.raises(trim_search.SimulationError):
+        trim_search.sign_from(votes)
+
+
+def test_sign_frame_stops_after_decision_4():
+    comparator = Comparator(7.0, 3.3)
+    calls = []
+
+    def frame(code, decisions=7):
+        calls.append((code, decisions))
+        return comparator.frame(code, decisions)
+
+    trim_search.search_code(frame)
+    assert calls[0] == (16, 4)
+    assert [count for _, count in calls[1:]] == [7, 7, 7, 7]
 
 
 def test_tie_at_code_16_ends_at_code_0():
@@ -166,8 +184,8 @@ def test_majority_in_both_orders_and_tie():
 def test_sign_vote_outvotes_one_stray_decision():
     # One noisy decision of four at code 16 against the offset
     comparator = Comparator(12.8, 3.3)
-    frames = iter([[1, 0, 1, 1, 1, 1, 1]])
-    code = trim_search.search_code(lambda c: next(frames) if c == 16 else comparator.frame(c))
+    frames = iter([[1, 0, 1, 1]])
+    code = trim_search.search_code(lambda c, d=7: next(frames) if c == 16 else comparator.frame(c, d))
     assert code == 4
 
 
@@ -177,10 +195,59 @@ def test_threshold_bisection_finds_a_known_offset():
     assert value == pytest.approx(2.345, abs=0.01)
 
 
-def test_threshold_outside_window_fails():
-    comparator = Comparator(30.0, 3.3)
-    with pytest.raises(trim_search.SimulationError):
+@pytest.mark.parametrize("threshold", [30.0, -30.0, 8.001, -8.001])
+def test_threshold_outside_window_fails(threshold):
+    comparator = Comparator(threshold, 3.3)
+    with pytest.raises(trim_search.OutsideWindow):
         trim_search.find_threshold(lambda x: comparator.decide(16, 0, x), -8.0, 8.0, 10)
+
+
+def test_threshold_inside_window_decides_no_end():
+    comparator = Comparator(-1.3, 3.3)
+    value = trim_search.find_threshold(lambda x: comparator.decide(16, 0, x), -8.0, 8.0, 10)
+    print(f"threshold -1.3 mV found at {value:.4f} mV in {comparator.decisions} decisions")
+    assert value == pytest.approx(-1.3, abs=8.0 / 1024)
+    assert comparator.decisions == 10
+
+
+@pytest.mark.parametrize("threshold", [7.995, -7.995])
+def test_threshold_in_an_end_cell_decides_that_end(threshold):
+    comparator = Comparator(threshold, 3.3)
+    value = trim_search.find_threshold(lambda x: comparator.decide(16, 0, x), -8.0, 8.0, 10)
+    assert value == pytest.approx(threshold, abs=8.0 / 1024)
+    assert comparator.decisions == 11
+
+
+def test_near_window_lies_on_the_grid_of_the_wide_one():
+    assert trim_search.near_window(0.0, 256, 8.0, 10) == (-2.0, 2.0, 8)
+    assert trim_search.near_window(-1.2266, 256, 12.0, 11) == pytest.approx((-2.73046875, 0.26953125, 8))
+    assert trim_search.near_window(1.2266, 256, 12.0, 11) == pytest.approx((-0.26953125, 2.73046875, 8))
+    assert trim_search.near_window(59.5, 128, 60.0, 13) == pytest.approx((58.125, 60.0, 7))
+    assert trim_search.near_window(-59.5, 128, 60.0, 13) == pytest.approx((-60.0, -58.125, 7))
+
+
+@pytest.mark.parametrize("cells", [0, 1, 3, 96, 4096])
+def test_near_window_needs_a_power_of_2_cells(cells):
+    with pytest.raises(ValueError):
+        trim_search.near_window(0.0, cells, 8.0, 10)
+
+
+@pytest.mark.parametrize("guess", [0.0, 1.0, -1.5, 7.9])
+@pytest.mark.parametrize("threshold", [-7.3, -1.9, -0.41, 0.006, 1.234, 1.99, 6.2])
+def test_near_window_gives_the_wide_window_value(threshold, guess):
+    wide = Comparator(threshold, 3.3)
+    near = Comparator(threshold, 3.3)
+    expected = trim_search.find_threshold(lambda x: wide.decide(16, 0, x), -8.0, 8.0, 10)
+    value = trim_search.find_threshold_near(lambda x: near.decide(16, 0, x), 8.0, 10, guess, 256)
+    assert value == expected
+    if abs(threshold - guess) < 1.9:
+        assert near.decisions <= 9
+
+
+def test_near_window_miss_outside_the_wide_one_fails():
+    comparator = Comparator(9.0, 3.3)
+    with pytest.raises(trim_search.OutsideWindow):
+        trim_search.find_threshold_near(lambda x: comparator.decide(16, 0, x), 8.0, 10, 0.0, 256)
 
 
 def test_swapped_decision_sense_fails():
@@ -209,3 +276,62 @@ def test_code_of_rejects_out_of_range():
     assert trim_search.code_of(1, 15) == 31
     with pytest.raises(ValueError):
         trim_search.code_of(0, 16)
+
+
+class FakeSpice:
+    """Records commands and answers each measure with DEC at a given level."""
+
+    def __init__(self, level):
+        self.level = level
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("meas"):
+            return [f"{text.split()[2]} = {self.level}"]
+        return []
+
+
+@pytest.fixture
+def fake_bench(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FCLK", "80e6")
+    return lambda level: trim_search.Bench(FakeSpice(level), 1.8, 0.4)
+
+
+def test_sign_frame_runs_to_decision_4(fake_bench):
+    bench = fake_bench(1.79)
+    assert bench.frame(16, 4) == [1, 1, 1, 1]
+    tran = [text for text in bench.spice.commands if text.startswith("tran")]
+    # clock at 6.3 ns, three more periods of 12.5 ns, read 3 ns after the last edge
+    assert tran == ["tran 50p 4.69e-08"]
+    reads = [text.split("at=")[1] for text in bench.spice.commands if text.startswith("meas")]
+    assert reads == ["9.3e-09", "2.18e-08", "3.43e-08", "4.68e-08"]
+
+
+def test_frame_of_seven_and_undecided_dec(fake_bench):
+    assert fake_bench(0.01).frame(5) == [0] * 7
+    with pytest.raises(trim_search.SimulationError):
+        fake_bench(0.9).frame(5)
+    with pytest.raises(ValueError):
+        fake_bench(1.79).frame(5, 8)
+
+
+def test_untrimmed_guess_both_signs():
+    cell = 120.0 / 4096
+    assert trim_search.untrimmed_guess(2, -1.2339, cell) == (pytest.approx(5.1661), 128)
+    assert trim_search.untrimmed_guess(23, 0.77, cell) == (pytest.approx(-21.63), 512)
+    assert trim_search.untrimmed_guess(16, 0.3, cell) == (pytest.approx(0.3), 16)
+    assert trim_search.untrimmed_guess(0, -0.3, cell) == (pytest.approx(-0.3), 16)
+
+
+@pytest.mark.parametrize("step", [2.7, 3.0, 3.5])
+@pytest.mark.parametrize("threshold", [-47.0, -20.3, -4.9, -0.6, 0.2, 1.55, 9.8, 33.3])
+def test_untrimmed_guess_window_holds_the_offset(step, threshold):
+    comparator = Comparator(threshold, step, half=0.49)
+    code = run_search(comparator)
+    residual = threshold - comparator.trim_mv(code, 0)
+    cell = 120.0 / 8192
+    guess, cells = trim_search.untrimmed_guess(code, residual, cell)
+    lower, upper, _ = trim_search.near_window(guess, min(cells, 8192), 60.0, 13)
+    print(f"threshold {threshold} mV, code {code}: window {lower:.3f} to {upper:.3f} mV")
+    assert lower < threshold < upper
