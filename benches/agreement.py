@@ -16,6 +16,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from tools.process_cpu import own_cpu  # noqa: E402
+
 spec = importlib.util.spec_from_file_location("converter_post", ROOT / "benches" / "converter_post.py")
 converter_post = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(converter_post)
@@ -278,8 +280,9 @@ def main():
         print("waiting for the transistor run")
         run_cpu = finish_transistor_run(process)
         process = None
+        # require the deck's own CPU line, which only a finished control section prints
+        converter_post.process_cpu(directory / LOG_NAME)
         record = transistor_record(directory, conditions)
-        analysis_cpu = converter_post.cpu_time(directory / LOG_NAME)
         transistor = check_codes(record["codes"])
 
         # fit both code sets and the ideal filter on the same conversions
@@ -312,8 +315,8 @@ def main():
     print(f"transistor_gain_db = {figures['transistor']['gain_db']:.4f}")
     print(f"model_gain_db = {figures['model']['gain_db']:.4f}")
     print(f"gain_error_db = {figures['gain_error_db']:.4f}")
-    print(f"cpu_time_s = {analysis_cpu:.1f}")
     print(f"ngspice_cpu_s = {run_cpu:.1f}")
+    print(f"bench_cpu_s = {own_cpu():.1f}")
     return 0
 
 

@@ -17,12 +17,10 @@
 + VDDD VSSD
 
 * inputs sliced at half of vddd
-* The input delay is kept at 1 ps, as in the product's wrapper. With 10 ps and
-* xtrtol=2 the log at ss_cold filled with 'time reversal' errors.
 ainput [CLKB RST_N CAL DEC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0]
 + [clk_d rst_n_d cal_d dec_d trim4_d trim3_d trim2_d trim1_d trim0_d] sequencer_input
 .model sequencer_input adc_bridge(in_low={vddd/2} in_high={vddd/2}
-+ rise_delay=1p fall_delay=1p)
++ rise_delay=10p fall_delay=10p)
 
 * sequencer and host, built by make calibration-corners. A missing image is only
 * a warning in ngspice and leaves every output low, so the post script must

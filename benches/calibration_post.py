@@ -153,7 +153,7 @@ def main():
         table = converter_post.read_table(os.path.join(folder, DATA_FILE))
         conversions, figures = analyse(table, converter_post.environment_value("SIGNOFF_VDDD"),
                                        converter_post.environment_value("SIGNOFF_FCLK"))
-        seconds = converter_post.cpu_time(os.path.join(folder, "run.log"))
+        seconds = converter_post.process_cpu(os.path.join(folder, "run.log"))
     except BenchError as error:
         print(f"calibration_post: {error}", file=sys.stderr)
         return 1
@@ -168,7 +168,7 @@ def main():
               + " ".join(f"{value * 1e3:.3f}" for value in conversion["comparator"]))
     for name, value in figures.items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cpu_time_s = {seconds:.1f}")
+    print(f"ngspice_cpu_s = {seconds:.1f}")
     return 0
 
 

@@ -58,6 +58,7 @@ wrdata calibration.dat cmp_en calh dec dvalid dout6 dout5 dout4 dout3 dout2 dout
 + xcore.xhn.b2 xcore.xhn.b3 xcore.xhn.b4 xcore.xhn.b5 xcore.xhn.b6 xcore.xhn.b7 xcore.xhn.b8
 + xcore.xhn.l9 xcore.xhn.l10 xcore.xhn.l11 xcore.xhn.l12 xcore.xhn.l13 xcore.xhn.l14 xcore.xhn.l15
 + xcore.xhn.l16 xcore.xhn.p2 xcore.xhn.p1
-rusage time
+rusage traniter tranpoints accept rejected
+shell python3 $ROOT/tools/process_cpu.py
 .endc
 .end

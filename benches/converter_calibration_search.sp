@@ -35,7 +35,6 @@ save xcore.xhn.l14 xcore.xhn.l15 xcore.xhn.l16 xcore.xhn.p2 xcore.xhn.p1
 
 * stop where HOST_DONE rises through 0.8 V, below VDDD / 2 at every corner
 stop when v(xseq.host_done) > 0.8
-set xtrtol=2
 run
 
 let cmp_p = v(xcore.cmp_p)

@@ -17,6 +17,7 @@ FIRST_SCORED = 5
 CONVERSIONS = 8
 BITS = 7
 DATA_FILE = "converter.dat"
+CPU_LINE = re.compile(r"^ngspice_cpu_s\s*=(.*)$")
 
 
 class BenchError(Exception):
@@ -143,14 +144,24 @@ def mean_power(time, current, volts, start, stop):
     return -volts * charge / (time[mask][-1] - time[mask][0])
 
 
-def cpu_time(log_path):
+def process_cpu(log_path):
+    """Process CPU seconds that tools/process_cpu.py printed into the run log."""
     if not os.path.isfile(log_path):
         raise BenchError(f"no log {log_path}")
-    with open(log_path) as handle:
-        found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", handle.read())
+    with open(log_path, errors="replace") as handle:
+        found = [match.group(1).strip() for match in map(CPU_LINE.match, handle.read().splitlines())
+                 if match]
     if not found:
-        raise BenchError("the log holds no analysis time")
-    return float(found[-1])
+        raise BenchError(f"{log_path} holds no ngspice_cpu_s line")
+    if len(found) > 1:
+        raise BenchError(f"{log_path} holds {len(found)} ngspice_cpu_s lines")
+    try:
+        seconds = float(found[0])
+    except ValueError:
+        raise BenchError(f"{log_path}: unparsed process CPU {found[0]!r}") from None
+    if not math.isfinite(seconds) or seconds <= 0:
+        raise BenchError(f"{log_path}: process CPU {found[0]} is not a positive time")
+    return seconds
 
 
 def analyse(table, vddd, vdd, fclk, references):
@@ -228,7 +239,7 @@ def main(argv):
                       "vrefn": environment_value("SIGNOFF_VREFN")}
         result = analyse(table, environment_value("SIGNOFF_VDDD"), environment_value("SIGNOFF_VDD"),
                          environment_value("SIGNOFF_FCLK"), references)
-        seconds = cpu_time(os.path.join(folder, "run.log"))
+        seconds = process_cpu(os.path.join(folder, "run.log"))
     except BenchError as error:
         print(f"converter_post: {error}", file=sys.stderr)
         return 1
@@ -243,7 +254,7 @@ def main(argv):
         print(f"analog_power_uw = {result['analog_power_uw']:.2f}")
         print(f"reference_power_uw = {result['reference_power_uw']:.2f}")
         print(f"alpha = {result['alpha']:.4f}")
-    print(f"cpu_time_s = {seconds:.1f}")
+    print(f"ngspice_cpu_s = {seconds:.1f}")
     return 0
 
 

@@ -26,5 +26,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata converter.dat src_p src_n tap1_gate tap1_in dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid cmp_p cmp_n i_vdda i_vrefp i_vcm i_vrefn
-rusage time
+rusage traniter tranpoints accept rejected
+shell python3 $ROOT/tools/process_cpu.py
 .endc

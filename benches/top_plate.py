@@ -6,7 +6,6 @@ import math
 import numbers
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -14,6 +13,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+
+from tools.process_cpu import own_cpu  # noqa: E402
 
 
 def _bench_module(name, file_name):
@@ -209,11 +210,6 @@ def model_side(directory, header, netlist, conditions):
                                    FREQUENCY_HZ, CONVERSIONS)
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     process = None
     try:
@@ -247,8 +243,9 @@ def main():
         print("waiting for the transistor run", flush=True)
         run_cpu = agreement.finish_transistor_run(process)
         process = None
+        # require the deck's own CPU line, which only a finished control section prints
+        converter_post.process_cpu(directory / agreement.LOG_NAME)
         record = agreement.transistor_record(directory, conditions)
-        analysis_cpu = converter_post.cpu_time(directory / agreement.LOG_NAME)
         table = converter_post.read_table(directory / converter_post.DATA_FILE)
         transistor_values = top_plate_values(table, record["first_sample"], fclk)
         transistor_codes = agreement.check_codes(record["codes"])
@@ -277,9 +274,8 @@ def main():
     print(f"worst_conversion = {figures['worst_conversion']}")
     print(f"top_plate_difference_mv = {abs(figures['difference_v']) * 1e3:.4f}")
     print(f"top_plate_difference_fraction = {figures['fraction']:.4f}")
-    print(f"cpu_time_s = {analysis_cpu:.1f}")
     print(f"ngspice_cpu_s = {run_cpu:.1f}")
-    print(f"bench_cpu_s = {children_cpu():.1f}")
+    print(f"bench_cpu_s = {own_cpu():.1f}")
     return 0
 
 

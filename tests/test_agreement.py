@@ -205,7 +205,8 @@ def bench(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
 
-    settings = {"record": record_text(TRANSISTOR), "log": "Total analysis time (seconds) = 1.5\n",
+    settings = {"record": record_text(TRANSISTOR),
+                "log": "Total analysis time (seconds) = 9.5\nngspice_cpu_s = 1.5\n",
                 "exit": 0, "model": list(MODEL), "model_error": None, "calls": []}
 
     def fake_ngspice():
@@ -266,7 +267,8 @@ def test_command_prints_both_gains_and_their_error(bench, capsys):
     assert figures["transistor_gain_db"] == pytest.approx(TRANSISTOR_GAIN, abs=1e-4)
     assert figures["model_gain_db"] == pytest.approx(MODEL_GAIN, abs=1e-4)
     assert figures["gain_error_db"] == pytest.approx(0.4238, abs=1e-4)
-    assert figures["cpu_time_s"] == pytest.approx(1.5)
+    assert figures["ngspice_cpu_s"] >= 0.0
+    assert "cpu_time_s" not in figures
     assert -6.0 < figures["ideal_gain_db"] < -2.0
     assert figures["ideal_steady_gain_db"] == pytest.approx(-3.727, abs=1e-3)
     conditions = bench["calls"][0][3]
@@ -278,11 +280,26 @@ def test_command_prints_both_gains_and_their_error(bench, capsys):
     assert "unit_ff = 14.0" in (bench["folder"] / "model" / "model.log").read_text()
 
 
+def test_command_prints_the_process_cpu_of_its_simulator(bench, capsys, monkeypatch):
+    wait4 = agreement.os.wait4
+
+    def known_usage(pid, options):
+        finished, status, _ = wait4(pid, options)
+        return finished, status, types.SimpleNamespace(ru_utime=412.25, ru_stime=3.5)
+
+    monkeypatch.setattr(agreement.os, "wait4", known_usage)
+    assert bench["run"]() == 0
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["ngspice_cpu_s"] == pytest.approx(415.8, abs=0.06)
+
+
 @pytest.mark.parametrize("change", [
     {"record": None},
     {"record": "time dout6\n"},
     {"log": "Error: time reversal\nTotal analysis time (seconds) = 1.5\n"},
     {"log": ""},
+    {"log": "Total analysis time (seconds) = 1.5\n"},
+    {"log": "ngspice_cpu_s = 1.5s\n"},
     {"exit": 1},
     {"model": MODEL[:4] + ["x"] + MODEL[5:]},
     {"model": MODEL[:3]},

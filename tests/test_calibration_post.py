@@ -168,7 +168,7 @@ def write_table(table, path):
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     write_table(make_table(), tmp_path / "calibration.dat")
-    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 612.5\n")
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 700.0\nngspice_cpu_s = 612.5\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
     monkeypatch.setenv("SIGNOFF_FCLK", str(FCLK))
@@ -177,7 +177,8 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     print(output)
     assert "code0_halfstep_decisions = 3" in output
     assert "code3_trim_decisions = 7" in output
-    assert "cpu_time_s = 612.5" in output
+    assert "ngspice_cpu_s = 612.5" in output
+    assert "= 700.0" not in output
     assert "calibration 2 at code 16: decisions 0010111, DOUT 0010111, DVALID 0, CALH 0000111" in output
     assert "calibration 3: CMP_P - CMP_N before decisions 1 to 7 (mV): 0.000 0.000" in output
 
@@ -197,11 +198,13 @@ def test_main_fails_on_garbled_data(tmp_path, monkeypatch):
     write_table(make_table(), tmp_path / "calibration.dat")
     with open(tmp_path / "calibration.dat", "a") as handle:
         handle.write("7.7e-07 garbled\n")
-    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 612.5\n")
+    (tmp_path / "run.log").write_text("ngspice_cpu_s = 612.5\n")
     assert run_main(tmp_path, monkeypatch) == 1
 
 
-def test_main_fails_without_cpu_time(tmp_path, monkeypatch):
+@pytest.mark.parametrize("log", ["Total analysis time (seconds) = 612.5\n", "ngspice_cpu_s = 6l2.5\n", None])
+def test_main_fails_without_process_cpu(tmp_path, monkeypatch, log):
     write_table(make_table(), tmp_path / "calibration.dat")
-    (tmp_path / "run.log").write_text("no analysis here\n")
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
     assert run_main(tmp_path, monkeypatch) == 1

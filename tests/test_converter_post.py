@@ -205,13 +205,56 @@ def test_garbled_table_fails(tmp_path):
         post.read_table(str(tmp_path / "absent.dat"))
 
 
-def test_cpu_time_from_the_log(tmp_path):
+def test_process_cpu_from_the_log(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("No. of Data Rows : 3\nTotal analysis time (seconds) = 312.5\n")
-    assert post.cpu_time(str(log)) == pytest.approx(312.5)
-    log.write_text("nothing here\n")
+    log.write_text("Total analysis time (seconds) = 892.0\nngspice_cpu_s = 312.5\n")
+    assert post.process_cpu(str(log)) == pytest.approx(312.5)
+
+
+@pytest.mark.parametrize("text", [
+    "Total analysis time (seconds) = 312.5\n",
+    "ngspice_cpu_s = \n",
+    "ngspice_cpu_s = 31x.5\n",
+    "ngspice_cpu_s = nan\n",
+    "ngspice_cpu_s = 0.0\n",
+    "ngspice_cpu_s = 312.5\nngspice_cpu_s = 12.5\n",
+    "process_cpu: no ngspice process above process 4711\n",
+])
+def test_missing_or_garbled_process_cpu_fails(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
     with pytest.raises(post.BenchError):
-        post.cpu_time(str(log))
+        post.process_cpu(str(log))
+
+
+def test_process_cpu_without_a_log_fails(tmp_path):
+    with pytest.raises(post.BenchError):
+        post.process_cpu(str(tmp_path / "run.log"))
+
+
+def run_script(folder, log_text):
+    columns = synthetic_run([10, 20, 30, 40, 111, 110, 113, 111], [0, 0, 0, 0, 1, 1, 1, 1])
+    write_table(folder / post.DATA_FILE, list(columns), list(columns.values()))
+    if log_text is not None:
+        (folder / "run.log").write_text(log_text)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VREFP="0.7", SIGNOFF_VCM="0.4",
+                       SIGNOFF_VREFN="0.1", SIGNOFF_VDDD="1.8", SIGNOFF_VDD="1.8", SIGNOFF_FCLK="8e7")
+    script = os.path.join(HERE, "..", "benches", "converter_post.py")
+    return subprocess.run([sys.executable, script, "dc"], env=environment, capture_output=True, text=True)
+
+
+def test_script_prints_the_process_cpu(tmp_path):
+    completed = run_script(tmp_path, "Total analysis time (seconds) = 892.0\nngspice_cpu_s = 741.3\n")
+    assert completed.returncode == 0, completed.stderr
+    assert "ngspice_cpu_s = 741.3" in completed.stdout.splitlines()
+    assert "892" not in completed.stdout
+
+
+@pytest.mark.parametrize("log_text", [None, "Total analysis time (seconds) = 892.0\n", "ngspice_cpu_s = -\n"])
+def test_script_fails_without_the_process_cpu(tmp_path, log_text):
+    completed = run_script(tmp_path, log_text)
+    assert completed.returncode != 0
+    assert "ngspice_cpu_s" not in completed.stdout
 
 
 def test_script_fails_without_data(tmp_path):
