@@ -425,9 +425,10 @@ Analysis time read as CPU time
    agreement bench also reads its ngspice process's own CPU time from the
    operating system, and at ss_cold in CI the two read 779 s and 745 s (821 s
    and 759 s on a more loaded machine). The analysis time follows the
-   elapsed time, which is why it grew with the load in every CI run. The
-   run-time budget is still judged on the analysis time that every converter
-   bench prints, which is the larger of the two.
+   elapsed time, which is why it grew with the load in every CI run. Every
+   deck now ends its control section with ``tools/process_cpu.py``, which
+   prints the CPU time of its own ngspice process (``ngspice_cpu_s``), and
+   the post scripts read that line and fail when it is missing or garbled.
 
 Sequencer calibration
 ---------------------
@@ -488,3 +489,110 @@ Empty route report
    The detailed-route report is empty when nothing is violated, which alone
    cannot show a clean route. The script also needs the route log's final
    violation count, and the two must agree.
+
+Run time
+--------
+
+Each note below comes from the work that brought the CPU time of CI down.
+Process CPU was read with ``/usr/bin/time`` or from the benches' own
+``ngspice_cpu_s`` and ``bench_cpu_s`` lines, on the 2.0 GHz Xeon with other
+runs beside it. The same ``converter_dc`` run at ss_cold took 709 s to 790 s
+depending on that load, so single CPU figures carry about 10% of noise.
+
+Trim range searched every code twelve times
+   ``trim_range`` set its bisection count with ``repeat $&iterations`` inside
+   the sweep of the 32 codes. ngspice expands a repeat count when it reads the
+   outer loop, so every code ran the 12 iterations set before the loop (384
+   decisions a corner, cells of 2 uV over 4 mV), not the 9 that the comments
+   gave. The bisection now counts down inside a fixed ``repeat 14``, and each
+   code is searched first over 0.25 mV around the offset that the previous
+   step predicts. The deck takes 56 s to 63 s of CPU a corner against 182 s
+   to 246 s before, with span and steps within one 1/64 mV cell.
+
+Window check missed an offset outside a short window
+   A bisection that never leaves its window ends in the end cell, whose
+   centre lies at 0.94 of the half window, inside the old limit of 0.95. With
+   trim bit 3 reversed the narrow search took an offset 45 mV away as found
+   and printed a span of 40.8 mV, which passes the row. The deck now searches
+   again over the wide window whenever the result lies within one cell of a
+   window end. ``tests/test_trim_range.py`` runs the deck on a behavioural
+   comparator with the reversed bit among its cases, and the planted fault
+   ``trim_bit3_sign_swapped`` reads a span of 2.79 mV at ff_hot.
+
+Behavioural comparator stopped the transient
+   A DEC that jumps from 0 to 1.8 V where the input crosses its flip stopped
+   the test transient with "timestep too small" at the input step, and the
+   measure of DEC failed. DEC now follows a tanh of 1 uV. The deck printed the
+   failed measure as an error, so such a run is void.
+
+Device bypass moved a common-mode threshold
+   ``.option bypass=1`` left the comparator's thresholds at 0.4 V common mode
+   within 0.002 mV at ss_cold and ff_hot, but moved the threshold at 0.3 V
+   common mode by 0.128 mV (ff_hot, seed 3, code 18: 0.2241 mV against
+   0.3521 mV) and flipped decision 3 of the calibration frame at code 2 of
+   seed 5 at ff_hot, which sits 0.05 mV from its threshold. KLU and saving
+   only DEC, CMP_P and CMP_N left every threshold unchanged to the last bit,
+   so the comparator benches take those two and no bypass.
+
+Step limit and integration method in comparator decisions
+   Against a run with a 5 ps step limit (ff_hot, seed 3: -4.7500 mV at code
+   16 and 0.8169 mV at code 18), the 50 ps step reads -4.8193 mV and
+   0.7476 mV, 0.07 mV off, as "Simulator error in single decisions" found. A
+   step limit of 100 ps to 500 ps moved a threshold by up to 0.17 mV against
+   the 50 ps run, and Gear integration at 50 ps by 0.16 mV. At ss_cold the
+   same limits moved thresholds by 0.003 to 0.026 mV only, and trtol=2 by
+   0.05 mV. None was taken, so ``trim_search`` keeps the 50 ps step and takes
+   26 s to 42 s of CPU a draw against its 20 s budget (it took 39 s to 60 s
+   before its narrow windows). Its five calibration frames alone take 14 s to
+   17 s of that.
+
+Script edited under a running bench
+   signoff reads a command bench's script again for every sample, so an edit
+   made while ``signoff sim`` runs reaches the later samples of that run.
+   Compare runs of a command bench from a saved copy of the script. Note also
+   that ``signoff sim --samples N`` runs the samples in parallel on every core
+   unless ``-j`` limits it, and that it takes no fewer than two samples.
+
+Where a whole-converter run spends its time
+   ``converter_dc`` at ss_cold with ``rusage all`` took 709 s of process CPU:
+   about 23 s of parsing and expansion, then 21,133 time points (22%
+   rejected) with 3.8 Newton iterations each. Device load took 491 s (70%),
+   factoring 78 s, solving 23 s and truncation 35 s. 58% of the points lie
+   within 0.5 ns after a clock edge and 76% within 1 ns, where the step is 10
+   to 20 ps, set by the truncation error. Only 3% of the steps reach the 1 ns
+   limit, so a larger limit (2.5 ns) removed 1% of the points.
+
+Truncation tolerance in the whole-converter decks
+   ``set xtrtol=2`` before ``run`` cut the time points at ss_cold by 13% and
+   the run to 571 s, but flipped conversion 2 from 108 to 107 and logged 205
+   "XSPICE time is behind vtime" and 317 "time reversal" errors from the
+   Icarus shim. With the input slicing delay cut from 10 ps to 1 ps the
+   errors went, but conversion 2 read 107 at ff_hot and alpha moved by
+   -0.0055 at tt (0.7506 against 0.7561). A 10 ps tick of the sequencer left
+   the "behind vtime" messages. Conversion 2 is not scored, and its fifth
+   decision sees only 0.13 to 0.35 mV at the comparator, but a setting that
+   moves a decision and alpha is not taken on the sign-off benches, so they
+   keep trtol at 1 and the 10 ps slicing, and the run at ss_cold stays above
+   its 600 s budget (``converter_run_time`` in ``signoff/pending``).
+
+Dot measures ran a deck twice
+   A control section with ``run`` in a deck that also has dot ``.meas`` lines
+   made batch ngspice run the transient twice, and the second run of the
+   d_cosim sequencer found no image state and failed every measure. The
+   sequencer deck's control section now ends with ``quit``.
+
+Bench decks read without signoff
+   The parameter run of the model bench reads ``array_taps.sp`` and
+   ``trim_range.sp`` itself. Once their control sections called
+   ``$ROOT/tools/process_cpu.py``, ngspice read ``$ROOT`` as one of its own
+   variables and the array matrix run failed. The parameter run now replaces
+   ``$ROOT`` with the project's root as signoff does.
+
+Calibration search with a loose truncation tolerance
+   The first calibration-search deck ran with ``set xtrtol=2``. With the
+   10 ps slicing delay both ss_cold draws logged 58 and 60 "time reversal"
+   errors, which void a run. With a 1 ps delay the errors went, but in both
+   ss_cold draws decision 1 of the frame after the trim fell from magnitude 7
+   to 3 disagreed with decisions 2 to 7 of the same frame. The deck now runs
+   with the tolerances and the slicing delay of the sign-off benches, and
+   that decision agrees with the rest of its frame in both draws.

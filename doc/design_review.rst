@@ -123,23 +123,29 @@ with the part of the project that will bring it.
        Run: ``converter_calibration_search`` (``make calibration-corners``)
        on the whole converter with the extracted array and a full-scale
        10 MHz tone, at ss_cold and ff_hot with mismatch seeds 1 and 2 (signoff
-       sim draws at least two samples). A host procedure beside the unchanged
+       sim draws at least two samples), with the tolerances and slicing delay
+       of the sign-off benches. A host procedure beside the unchanged
        sequencer in d_cosim reads DOUT at each load and sets TRIM for the next
-       frame as the README's procedure does. Every search ended in 5 to 7
-       frames with the CALH-high decisions flipping between the final
-       magnitude and the one below it, DVALID low, CALH low for decisions 1 to
-       4 and high for 5 to 7, and no bottom plate moving more than 0.031 mV.
-       The codes were 2 and 17 at ss_cold and 2 and 18 at ff_hot, for 252 to
-       374 s of process CPU a run. The block-level ``trim_search`` of the
-       same seeds gave 2 and 0 at ss_cold and 2 and 1 at ff_hot, but a seed
-       does not give the comparator the same device draws in the two
-       netlists, so the codes are not compared draw by draw. The converter's
-       CALH decisions bracket its comparator's offset at 1.5 to 2.5, 0.5 to
-       1.5, 1.5 to 2.5 and 1.5 to 2.5 trim steps. Open
-       (``calibration_first_decision``): at ss_cold, decision 1 of the frame
-       after the trim fell from magnitude 7 to 3 disagreed with decisions 2 to
-       7 in both draws, by at least 0.8 mV and 5.9 mV at the comparator. The
-       search does not use that decision.
+       frame as the README's procedure does. Every search ended in 5 frames
+       with the CALH-high decisions flipping between the final magnitude and
+       the one below it, DOUT equal to the decisions, DVALID low, CALH low for
+       decisions 1 to 4 and high for 5 to 7, and no bottom plate moving more
+       than 0.027 mV. The codes were 1 and 18 at ss_cold and 2 and 18 at
+       ff_hot, for 319 to 343 s of process CPU a run. The block-level
+       ``trim_search`` of the same seeds gave 2 and 0 at ss_cold and 2 and 1
+       at ff_hot, but a seed does not give the comparator the same device
+       draws in the two netlists, so the codes are not compared draw by draw.
+       The converter's CALH decisions bracket its comparator's offset at 0.5
+       to 1.5 and 1.5 to 2.5 trim steps at ss_cold and 1.5 to 2.5 steps for
+       both seeds at ff_hot. Open (``calibration_stray_decision``): at
+       ss_cold with seed 2, decision 7 of the first frame (code 16) read 1
+       while decisions 5 and 6 of the same frame, at the same CALH-high input,
+       read 0, so the seven equal decisions that this case asks for do not
+       hold in that frame. The sign vote uses only decisions 1 to 4 of that
+       frame, so the code found is not affected. An earlier run of the same
+       deck with ``xtrtol=2`` showed a different stray decision (decision 1
+       after the trim fell from magnitude 7 to 3, at ss_cold in both seeds),
+       which did not recur with the sign-off tolerances.
    * - R8
      - Every bootstrapped switch sees 2.8 V gate to bulk in tracking, and a tap
        left at VREFN sees 2.3 V gate to source at turn-on at ff_hot.

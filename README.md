@@ -88,9 +88,11 @@ You run a calibration as follows:
 4. Load the final code and release CAL. Conversions resume at the next frame
    boundary, and DVALID rises again after four conversions.
 
-With the results read back before each next trial, one trial takes two frames
-(400 ns at 80 MHz), so the five trials of a noise-free search take about
-2 us, plus four invalid conversions. Repeated frames add 400 ns each.
+A host that reads DOUT at the rising edge after each load and sets TRIM
+before the next frame boundary runs one trial a frame (200 ns at 80 MHz), so
+the five trials of a noise-free search take about 1 us, plus four invalid
+conversions, and each repeated frame adds 200 ns. `make calibration-corners`
+runs this procedure on the whole converter (see the design review, R7).
 
 A noise-free search leaves at most half a step, and the step is 2.9 to
 3.6 mV at the comparator input. The trimmed offset holds 2 mV over 20 draws
@@ -171,11 +173,11 @@ ngspice has no periodic noise analysis.
 | model_sndr (stretch): full-scale coherent tone near 1 MHz | model | at least 38 dB | 41.16 dB | 41.26 dB | 40.91 dB | model on the extracted array |
 | logic_bench: failed checks of the sequencer around the model | logic_bench (Icarus) | 0 | 0 | | | RTL and model of an ideal part |
 
-The drawn array is clean in Magic's and KLayout's DRC and matches its
-netlist in netgen's LVS (`signoff run signoff/alkir_array.toml`). The
-array_rejection row is held by `make array-taps` in place of `signoff run`,
-which refuses a capacitance-only deck with no supply (see `signoff/pending`).
-The same runs print these figures beside the rows:
+The drawn array is clean in Magic's and KLayout's DRC, matches its netlist
+in netgen's LVS and holds array_rejection on its extraction alone
+(`signoff run signoff/alkir_array.toml`, which judges the passive array at
+the capacitor and wiring corners). The same runs print these figures beside
+the rows:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -246,7 +248,11 @@ Verilator build. The two CI runs before the model was added took 32 minutes
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer for d_cosim, checks the generated array netlist, simulates the converter at typical (`converter_dc`) and writes `build/converter_codes.png` |
-| `make check` | builds everything, runs the tests in `tests/` and the sequencer testbench, runs `array_taps` on the extracted array at every corner, runs `signoff run` on `signoff/alkir.toml` and `signoff/alkir_array.toml` side by side and prints `signoff/pending` |
+| `make check` | builds everything, runs the tests in `tests/` and the sequencer testbench, runs `signoff run` on `signoff/alkir.toml` and `signoff/alkir_array.toml` side by side, prints `signoff/pending` and the process CPU of every bench run (`make cpu-table`) |
+| `make setup` | installs the Python packages that the scripts import (numpy, pytest, matplotlib, gdstk) when they are missing; every other target calls it |
+| `make model-build` | compiles the model bench (the clocked model and the draw loop) with Verilator into `build/model_bench/`, again whenever its sources, flags or Verilator version change. The model bench fails when the binary is missing |
+| `make cpu-table` | prints the process CPU of every bench run under `build/signoff/`, by configuration, planted fault, bench and corner, and their sum |
+| `make calibration-corners` | runs the trim search through calibration frames on the whole converter at ss_cold and ff_hot with mismatch seeds 1 and 2 (`converter_calibration_search`), outside CI, and prints every frame's code and decisions, the code found and the process CPU |
 | `make layout` | draws the unit array of one half into `build/layout/alkir_cdac_array.gds` and its plot into `doc/alkir_cdac_array_layout.png` |
 | `make array-taps` | extracts the drawn array and prints its filter figures (rejection, DC gain, share ratio, 1.25 MHz gain, tap spread and coupling) at every corner |
 | `make datasheet` | reruns the model bench at tt, the agreement bench at every corner and `converter_dc` at tt into `build/datasheet/`, and `array_taps`, then draws the plots and writes the generated sections of `doc/datasheet.md` (`tools/datasheet.py`) |

@@ -132,9 +132,10 @@ and 31 are the two ends. You run a calibration as follows:
 4. Load the final code and release CAL. Conversions resume at the next frame
    boundary, and DVALID rises again after four conversions.
 
-With the results read back before each next trial, one trial takes two frames
-(400 ns at 80 MHz). The five trials of a noise-free search take about 2 us,
-plus four invalid conversions, and each repeated frame adds 400 ns. A
+A host that reads DOUT at the rising edge after each load and sets TRIM
+before the next frame boundary runs one trial a frame (200 ns at 80 MHz). The
+five trials of a noise-free search take about 1 us, plus four invalid
+conversions, and each repeated frame adds 200 ns. A
 noise-free search leaves at most half a trim step, and the step is 2.9 mV to
 3.6 mV at the comparator input. Comparator noise can tip a part that sits near
 a half-step boundary, which the model bench counts over its draws
