@@ -7,7 +7,8 @@ sequencer's order of events, and the run time of the longest bench. Every fault
 that could be shown with a failing case was accepted and the plan was changed
 before design work started. A second reading of the plan later added R11, a
 review of the additions for calibration, the drawn array and the model added
-R12 to R16, and a review of the first converter added R17. The
+R12 to R16, a review of the first converter added R17, and a review of the
+signed-off converter added R23. The
 table keeps, for each fault, the case that failed, the fix, and the test or run
 that covers it. A covering run is marked *run* with its result, or *pending*
 with the part of the project that will bring it.
@@ -289,3 +290,25 @@ with the part of the project that will bring it.
        1.25 MHz gain -3.719 dB against -3.727 dB. Run: ``model`` on the
        matrix of the whole half, switches and wires included, gives -3.702,
        -3.704 and -3.702 dB at tt, ss_cold and ff_hot.
+   * - R23
+     - CI spent 280 CPU-minutes and 50 minutes on 8 cores, about 150 minutes
+       on 2 cores, past CI's 120. ngspice forces trtol to 1 when XSPICE
+       devices are present, so the earlier trtol trials did nothing.
+     - major
+     - Budgets of 10 CPU-minutes a whole-converter run at ss_cold, 20 s a
+       trim_search draw, 200 CPU-minutes and 30 minutes for CI. KLU for every
+       deck but the noise bench, the flow on one thread, the model's
+       Verilator build made once by ``make``, narrow threshold windows in
+       ``trim_search`` and ``trim_range``, and the process CPU of every bench
+       run printed by the bench and tabled by ``make cpu-table``.
+     - Run: ``.ci/run`` on a clean clone with an empty HOME, 46 min 43 s and
+       254 CPU-minutes on 8 cores, both configurations ``SIGNOFF PASS``,
+       with the CPU table in the README. ``trim_range`` takes 103 to 119 s a
+       corner in CI (56 to 63 s alone, from 182 to 246 s) and
+       ``trim_search`` 28.5 to 48.6 s a draw (26 to 42 s alone, from 39 to
+       60 s), with every code, figure and frame decision of 30 draws and
+       every trim_range figure within its 1/64 mV cell unchanged. The
+       whole-converter run at ss_cold takes 709 to 820 s: ``xtrtol=2``
+       flipped a decision and brought time-reversal errors, and was not
+       kept. Open: ``ci_time``, ``converter_run_time`` and
+       ``trim_search_run_time`` (``signoff/pending``).

@@ -184,7 +184,7 @@ the rows:
 | top-plate attenuation alpha (converter_dc) | 0.756 | 0.772 | 0.730 |
 | reference power (converter_dc) | 1.68 uW | 1.80 uW | 1.58 uW |
 | analog power (converter_dc) | 78.2 uW | 69.5 uW | 105.3 uW |
-| trim step, smallest to largest (trim_range) | 2.99 to 3.01 mV | 3.19 to 3.21 mV | 2.79 mV |
+| trim step, smallest to largest (trim_range) | 2.99 to 3.02 mV | 3.18 to 3.22 mV | 2.76 to 2.82 mV |
 | DC gain of the array alone (array_taps) | 0.9970 | 0.9974 | 0.9964 |
 | share ratio of the array alone (array_taps) | 0.6661 | 0.6661 | 0.6660 |
 | 1.25 MHz gain of the array alone, -3.727 dB specified (array_taps) | -3.719 dB | -3.720 dB | -3.719 dB |
@@ -194,17 +194,18 @@ the rows:
 | 1.25 MHz gain against DC, -3.727 dB specified (model) | -3.702 dB | -3.704 dB | -3.702 dB |
 | parts above 2 mV after a noisy trim search, worst residual (model, 1000 parts) | 0%, 1.82 mV | 0%, 1.84 mV | 0%, 1.91 mV |
 | 1.25 MHz gain from the sine fit of conversions 5 to 8 (agreement, transistors and model alike) | -3.865 dB | -3.865 dB | -3.865 dB |
-| ngspice analysis time of one converter_dc run (four CI runs) | 697, 856, 731, 839 s | 702, 859, 741, 859 s | 652, 818, 692, 788 s |
-| ngspice analysis time of one converter_tone run (four CI runs) | 686, 850, 711, 832 s | 719, 859, 718, 847 s | 676, 829, 675, 827 s |
+| process CPU of one converter_dc run, alone and in CI | 709 to 790 s, 814 s | 709 to 790 s, 820 s | 745 s, 799 s |
+| process CPU of one converter_tone run in CI | 808 s | 817 s | 773 s |
 
 Alpha sits below its 0.78 budget because the drawn tops carry 136 fF of
 wiring. The codes do not move with alpha, and every row that it reaches
-holds. The analysis times are those that ngspice prints for a 2.0 GHz core in the
-CI runs described under CI. They follow the elapsed time of the loaded
-machine rather than the process's own CPU time (the agreement run at ss_cold
-read 779 s of analysis time against 745 s of process CPU). Device bypass
-(`benches/converter_record.inc`) took a quarter off them, and the run at
-ss_cold is above its 12-minute budget in three of the four runs.
+holds. The process CPU of a whole-converter run is that of its own ngspice
+process, which every converter deck prints (`ngspice_cpu_s`). It grows with
+the load beside it: `converter_dc` at ss_cold took 709 s with little else
+running, 790 s beside two other converter runs and 820 s in CI with eight
+runs on eight cores. Every run is above the 10-minute budget at ss_cold (see
+`converter_run_time` in `signoff/pending` and the design notes under Run
+time).
 
 ![Codes of converter_dc at tt and the SAR search of conversion 5](doc/converter_codes_tt.png)
 
@@ -229,19 +230,48 @@ design-review case with its covering run is in `doc/design_review.rst`.
 ## CI
 
 `.ci/run` on a clean clone with an empty HOME, on 8 cores of a 2.0 GHz Xeon,
-ended green twice on the benches described here: in 44 minutes 31 seconds
-with 265 CPU-minutes (261.6 user, 3.6 system), and on the final state in 48
-minutes 55 seconds with 292 CPU-minutes (288.4 user, 3.9 system). Both miss
-the 30-minute aim and the 240 CPU-minutes that 2 cores give in 120 minutes.
-In both, `signoff run signoff/alkir.toml` ended in `SIGNOFF PASS` (27 of 27
-spec items in 34 and 37 minutes, then the 3 planted faults in 8.5 and 9.6
-minutes), and `signoff run signoff/alkir_array.toml` in `SIGNOFF OPEN`
-(array_rejection is held by `make array-taps`, 35.79 dB). The
-whole-converter runs read 675 to 859 s of ngspice analysis time (741 and
-859 s for `converter_dc` at ss_cold), the agreement runs 742 to 819 s of
-process CPU, and the model bench 232 to 325 s, 84 to 96 s of it for the one
-Verilator build. The two CI runs before the model was added took 32 minutes
-22 seconds and 37 minutes 56 seconds with 213 CPU-minutes.
+ended green in 46 minutes 43 seconds with 254 CPU-minutes (250.4 user, 4.0
+system, the sum that it prints). Both configurations ended in `SIGNOFF PASS`:
+`signoff/alkir.toml` passed its 27 spec items in 34 minutes and then caught
+its 3 planted faults in 9 minutes, and `signoff/alkir_array.toml` passed DRC,
+LVS, extraction, array_rejection and its planted fault. The run misses the
+30-minute aim and the 200 CPU-minutes that CI must fit (`ci_time` in
+`signoff/pending`). On 2 cores the same sum would take over 120 minutes.
+
+`make cpu-table` prints the process CPU of every bench run of the last
+sign-off runs. In that CI run it read as follows, in seconds (trim_search
+adds 20 draws a corner). The tests, the Verilator build, DRC, LVS and
+extraction make up the rest of the total.
+
+| Bench | Runs | tt | ss_cold | ff_hot | Planted fault |
+|---|---|---|---|---|---|
+| converter_dc (and tt at 120 MHz) | 4 | 814 (812) | 820 | 799 | |
+| converter_tone | 3 | 808 | 817 | 773 | |
+| agreement (transistors and model) | 3 | 978 | 989 | 950 | |
+| converter_calibration | 1 | 225 | | | |
+| trim_search (20 draws a corner) | 60 | 773 | 833 | 903 | |
+| trim_range | 3 | 106 | 103 | 119 | trim_bit3_sign_swapped: 144, 146, 156 |
+| model | 3 | 272 | 270 | 279 | tap2_piece_on_tap1: 261, 273, 248 |
+| flow | 1 | 787 | | | |
+| share_ratio | 3 | 75 | 75 | 76 | |
+| logic_bench | 1 | 63 | | | sar_decision2_moves_msb: 64 |
+| noise, comparator_delay, logic_reset, array_taps | 8 | 8 | 30 | 8 | |
+| sum of the bench runs | | | | | 14,855 s (247.6 min) |
+
+Against the CI run before these changes (50 minutes, 280 CPU-minutes), the
+cuts measured on their own were:
+
+| Cut | Before | After |
+|---|---|---|
+| trim_search: narrow threshold windows first, KLU, only DEC and CMP saved | 39 to 60 s a draw | 26 to 42 s a draw |
+| trim_range: narrow windows around the predicted offset, a fixed bisection count, KLU | 182 to 246 s a corner | 56 to 63 s a corner |
+| the flow on one thread | 1,057 s | 665 s, same figures |
+| KLU for every deck but the noise bench | Sparse 1.3 in the block decks | 19% off a calibration frame of trim_search |
+| the model's Verilator build made once by `make` | 84 s in the first model bench of a run | 82 s before `signoff run` |
+
+CPU of a run grows with the load beside it, so a figure taken alone reads
+lower than the same run in CI (the model's parameter run took 96 s alone and
+155 to 162 s in CI).
 
 ## Use
 
