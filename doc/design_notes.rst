@@ -575,6 +575,14 @@ Truncation tolerance in the whole-converter decks
    keep trtol at 1 and the 10 ps slicing, and the run at ss_cold stays above
    its 600 s budget (``converter_run_time`` in ``signoff/pending``).
 
+Flow routing time
+   On one thread the flow took 665 s of CPU, 574 s of it in routing: two
+   passes of pin access of about 2 minutes each and detailed routing from
+   527 violations down to none. A floorplan at 30% utilization and a
+   placement density of 0.45 (against 40% and 0.65) cut the flow to 594 s
+   only, and the hold slack at the slow corner fell from 0.613 ns to
+   0.175 ns, so the floorplan was kept.
+
 Dot measures ran a deck twice
    A control section with ``run`` in a deck that also has dot ``.meas`` lines
    made batch ngspice run the transient twice, and the second run of the
