@@ -22,14 +22,15 @@ converter_post = calibration_post.converter_post
 
 BenchError = converter_post.BenchError
 
+# The host runs the procedure of the trim search's own frames
+trim_search = load("trim_search")
+
 DATA_FILE = "calibration_search.dat"
 LOG_FILE = "run.log"
 DECISIONS = 7
 SIGN_VOTES = 4
 TRIM_BITS = 5
 MAGNITUDES = 16
-VOTE_LEAD = 3
-VOTE_FRAMES = 8
 
 
 def complete_windows(time, cmp_en, threshold, period):
@@ -79,37 +80,16 @@ def read_frames(table, vddd, fclk):
     return frames
 
 
-def sign_from(decisions):
-    """Sign from decisions 1 to 4 at code 16: DEC 1 asks for sign 0, and a 2 to 2 tie takes sign 0."""
-    ones = sum(decisions[:SIGN_VOTES])
-    return int(ones < SIGN_VOTES // 2)
-
-
 def search_code(frame):
-    """Trim code from calibration frames, as the host runs them.
+    """Trim code from calibration frames, by trim_search's procedure.
 
-    frame(code) gives DOUT of the next calibration frame at a code. For each bit
-    from 8 down to 1 the trial magnitude less one is loaded, and the bit is kept
-    while decisions 5 to 7 still agree with the untrimmed decision. A trial
-    repeats its frame until one value leads by VOTE_LEAD votes.
+    frame(code) gives DOUT of the next calibration frame at a code, all seven
+    decisions of it. The sign frame reads decisions 1 to 4 of its frame.
     """
-    sign = sign_from(frame(16))
-    untrimmed = 1 - sign
-    size = 0
-    for weight in (8, 4, 2, 1):
-        trial = 16 * sign + size + weight - 1
-        ones = zeros = 0
-        for _ in range(VOTE_FRAMES):
-            votes = frame(trial)[SIGN_VOTES:]
-            ones += sum(votes)
-            zeros += len(votes) - sum(votes)
-            if abs(ones - zeros) >= VOTE_LEAD:
-                break
-        else:
-            raise BenchError(f"no decision at code {trial} after {VOTE_FRAMES} frames ({ones} to {zeros})")
-        if int(ones > zeros) == untrimmed:
-            size += weight
-    return 16 * sign + size
+    try:
+        return trim_search.search_code(lambda code, count=DECISIONS: frame(code)[:count])
+    except trim_search.SimulationError as error:
+        raise BenchError(str(error)) from None
 
 
 def replay(frames):
