@@ -94,14 +94,17 @@ the five trials of a noise-free search take about 1 us, plus four invalid
 conversions, and each repeated frame adds 200 ns. `make calibration-corners`
 runs this procedure on the whole converter (see the design review, R7).
 
-A noise-free search leaves at most half a step, and the step is 2.9 to
-3.6 mV at the comparator input. The trimmed offset holds 2 mV over 20 draws
-at every corner for comparator common modes of 0.3 V to 0.5 V (rows
-trim_common_mode_low and trim_common_mode_high). The tops carry
--alpha (Vin,cm - 0.4 V) of an input common-mode shift. Alpha is at most
-0.772 on the extracted array (`converter_dc` at ss_cold), so the trimmed
-offset holds for input common modes within 0.1 V / 0.772 = 0.13 V of 0.4 V,
-that is 0.27 V to 0.53 V.
+A noise-free search leaves at most half a step, and the step is 2.9 to 3.6 mV
+at the comparator input. The trimmed offset holds at the supply and
+temperature at which the calibration ran. A code found at 27 C and 1.8 V does
+not hold 2 mV on every part at -20 C and 1.71 V or at 85 C and 1.89 V, so run
+the calibration again after the temperature or the supply has changed. The
+trimmed offset holds 2 mV over 20 draws at every corner for comparator common
+modes of 0.3 V to 0.5 V (rows trim_common_mode_low and trim_common_mode_high).
+The tops carry -alpha (Vin,cm - 0.4 V) of an input common-mode shift. Alpha is
+at most 0.772 on the extracted array (`converter_dc` at ss_cold), so the
+trimmed offset holds for input common modes within 0.1 V / 0.772 = 0.13 V of
+0.4 V, that is 0.27 V to 0.53 V.
 
 ## Model
 

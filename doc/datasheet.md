@@ -135,11 +135,14 @@ and 31 are the two ends. You run a calibration as follows:
 A host that reads DOUT at the rising edge after each load and sets TRIM
 before the next frame boundary runs one trial a frame (200 ns at 80 MHz). The
 five trials of a noise-free search take about 1 us, plus four invalid
-conversions, and each repeated frame adds 200 ns. A
-noise-free search leaves at most half a trim step, and the step is 2.9 mV to
-3.6 mV at the comparator input. Comparator noise can tip a part that sits near
-a half-step boundary, which the model bench counts over its draws
-(parts_above_2mv_pct).
+conversions, and each repeated frame adds 200 ns. A noise-free search leaves
+at most half a trim step, and the step is 2.9 mV to 3.6 mV at the comparator
+input. The trimmed offset holds at the supply and temperature at which the
+calibration ran. A code found at 27 C and 1.8 V does not hold 2 mV on every
+part at -20 C and 1.71 V or at 85 C and 1.89 V, so run the calibration again
+after the temperature or the supply has changed. Comparator noise can tip a
+part that sits near a half-step boundary, which the model bench counts over
+its draws (parts_above_2mv_pct).
 
 ## Specification
 
